@@ -1,0 +1,23 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := fesk_bootstrap fesk_samplecap fesk_plate_switch fesk_ssf fesk_trimdac \
+         fesk_strongarm fesk_clockgen fesk_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist itself is checked.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
