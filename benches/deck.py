@@ -1,0 +1,124 @@
+"""Shared parts of the command benches: the run folder, the macro's drive, and ngspice."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fesk import RecordError  # noqa: E402
+from fesk.waveform import read_wrdata, sample_at  # noqa: E402
+
+PERIOD = 10e-9
+HELD_AT = 9.5e-9  # late in hold, before the next track
+LSB = 0.9 / 256
+
+CODE_BITS = ["t0", "t1", "t2", "t3", "t4", "t5"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The run folder and the files that signoff gives a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return folder, vdd, float(os.environ.get("SIGNOFF_DVDD", vdd))
+
+
+def macro_deck(title, sources, analysis, control, extra=""):
+    """A deck around the whole macro with 1 pF on each output."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/fesk_analog.spice
+
+* SUPPLIES
+vavdd avdd 0 {{vdd}}
+vavss avss 0 0
+vdvdd dvdd 0 {{dvdd}}
+
+{sources}
+
+xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss
++ fesk_analog
+cloadp outp 0 1p
+cloadn outn 0 1p
+{extra}
+.options interp
+{analysis}
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def calibration_logic():
+    """The calibration logic through d_cosim, with its bridges."""
+    text = (ROOT / "benches" / "fesk_cal_cosim.inc").read_text()
+    library = re.search(r"\$ROOT(\S*?\.so)", text)
+    if library and not Path(str(ROOT) + library[1]).is_file():
+        raise BenchError(f"the calibration library is not built: {ROOT}{library[1]} (run make cosim)")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def run(folder, name, deck):
+    """Run one deck in the folder; fail on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        finished = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b|singular matrix|timestep too small|simulation interrupted", line, re.I)
+              and "no error" not in line.lower()]
+    if finished.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {path} (exit {finished.returncode}): "
+                         + "; ".join(errors[:3]))
+    return text
+
+
+def held_samples(folder, wave, first, count, column=0, columns=2):
+    """Values late in each hold, for count periods from the period starting at first."""
+    time, values = read_wrdata(folder / wave, columns=columns)
+    instants = first + PERIOD * np.arange(count) + HELD_AT
+    return instants, sample_at(time, values[column], instants)
+
+
+def code_of(levels, vdd):
+    """Trim code from the six bit levels t0..t5, each read as a logic level."""
+    code = 0
+    for bit, level in enumerate(levels):
+        if vdd * 0.3 < level < vdd * 0.7:
+            raise BenchError(f"trim bit t{bit} sits at {level:.3f} V, neither 0 nor 1")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
+def finish(main):
+    """Run a bench's main; a failed measurement exits non-zero with its reason."""
+    try:
+        sys.exit(main())
+    except (BenchError, RecordError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

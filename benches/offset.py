@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Offset bench: untrimmed and trimmed offset through a calibration run, and the trim step."""
+
+import numpy as np
+
+from deck import (HELD_AT, LSB, PERIOD, BenchError, calibration_logic, code_of, environment, finish,
+                  held_samples, macro_deck, run)
+from fesk.waveform import read_wrdata
+
+RELEASE = 20.5e-9
+STOP = 1.0e-6
+CONTROLS = ["park", "ready", "sat"] + [f"t{bit}" for bit in range(6)]
+
+ZERO_INPUT = """* INPUT: BOTH SIDES AT THE COMMON MODE THROUGH 50 OHM
+vsp sp 0 0.9
+vsn sn 0 0.9
+rsp sp inp 50
+rsn sn inn 50
+
+* CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
+vclk clk 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)"""
+
+
+def calibration_run(folder, dvdd):
+    """Power-down release, calibration, then normal track and hold with zero input."""
+    sources = f"""{ZERO_INPUT}
+
+* POWER-DOWN RELEASE, BENCH BIAS GATED WITH IT
+vpd pd 0 pwl(0 {{dvdd}} {RELEASE} {{dvdd}} {RELEASE + 100e-12} 0)
+ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
+
+* CALIBRATION LOGIC
+{calibration_logic()}"""
+    control = f"""save v(outp) v(outn) {" ".join(f"v({name})" for name in CONTROLS)}
+tran 50p {STOP}
+wrdata difference.txt v(outp)-v(outn)
+wrdata controls.txt {" ".join(f"v({name})" for name in CONTROLS)}"""
+    run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, "", control))
+
+    time, levels = read_wrdata(folder / "controls.txt", columns=2 * len(CONTROLS))
+    levels = dict(zip(CONTROLS, levels))
+
+    def rise(name):
+        above = np.flatnonzero(levels[name] > dvdd / 2)
+        if not above.size:
+            raise BenchError(f"{name} never rose in {STOP * 1e9:.0f} ns")
+        return time[above[0]]
+
+    park, ready = rise("park"), rise("ready")
+    periods_before_park = int((park - 1e-9 - HELD_AT) // PERIOD)
+    _, untrimmed = held_samples(folder, "difference.txt", (periods_before_park - 3) * PERIOD, 4)
+    first_after_ready = int(np.ceil(ready / PERIOD)) + 2
+    if (first_after_ready + 8) * PERIOD > STOP:
+        raise BenchError(f"ready rose at {ready * 1e9:.1f} ns, too late to measure the trimmed offset")
+    _, trimmed = held_samples(folder, "difference.txt", first_after_ready * PERIOD, 8)
+
+    final = [levels[f"t{bit}"][-1] for bit in range(6)]
+    return {
+        "untrimmed": untrimmed.mean(),
+        "trimmed": trimmed.mean(),
+        "trimmed_spread": np.ptp(trimmed),
+        "code": code_of(final, dvdd),
+        "sat": int(levels["sat"][-1] > dvdd / 2),
+        "park": park,
+        "ready": ready,
+    }
+
+
+def static_code_runs(folder, codes, settle=100e-9, count=5):
+    """Normal track and hold with the trim bits held by the bench at each code."""
+    bits = "\n".join(
+        f"vt{bit} t{bit} 0 {{dvdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
+        for bit in range(6))
+    sources = f"""{ZERO_INPUT}
+
+* NORMAL TRACK AND HOLD, TRIM BITS FROM THE BENCH
+.param code={codes[0]}
+ibias ibias 0 10u
+vpd pd 0 0
+vpark park 0 0
+vswap swap 0 0
+vcmpen cmp_en 0 0
+vs2 s2_reset 0 0
+{bits}"""
+    stop = settle + (count + 1) * PERIOD
+    steps = []
+    for index, code in enumerate(codes):
+        if index:
+            steps.append(f"alterparam code={code}\nreset")
+        steps.append(f"tran 50p {stop}\nwrdata code{code}.txt v(outp)-v(outn)")
+    control = "save v(outp) v(outn)\n" + "\n".join(steps)
+    run(folder, "codes", macro_deck("Fesk offset: static trim codes", sources, "", control))
+
+    return {code: held_samples(folder, f"code{code}.txt", settle, count)[1].mean() for code in codes}
+
+
+def main():
+    folder, _, dvdd = environment()
+    result = calibration_run(folder, dvdd)
+    held = static_code_runs(folder, [0, 63])
+    step = (held[0] - held[63]) / 63
+
+    print(f"untrimmed_mv = {abs(result['untrimmed']) * 1e3:.4f}")
+    print(f"trimmed_mv = {abs(result['trimmed']) * 1e3:.4f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"code = {result['code']}")
+    print(f"sat = {result['sat']}")
+    print(f"ready_ns = {result['ready'] * 1e9:.1f}")
+    print(f"signed offsets: untrimmed {result['untrimmed'] * 1e3:+.3f} mV, "
+          f"trimmed {result['trimmed'] * 1e3:+.3f} mV (spread {result['trimmed_spread'] * 1e3:.3f} mV), "
+          f"V(0) - V(63) {(held[0] - held[63]) * 1e3:+.3f} mV, one LSB {LSB * 1e3:.2f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    finish(main)
