@@ -21,3 +21,16 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# COSIM
+# vlnggen names the library after its first .v argument and trips over stray headers, so it runs in an
+# emptied folder. ngspice exits 0 when the build fails, so the library itself is checked.
+.PHONY: cosim
+all: cosim
+cosim: build/cosim/fesk_cal_cosim.so
+
+build/cosim/fesk_cal_cosim.so: rtl/fesk_cal_cosim.v rtl/fesk_cal.sv
+	rm -rf build/cosim
+	@mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/fesk_cal_cosim.v ../../rtl/fesk_cal.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
