@@ -1,0 +1,126 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1001 lab=b}
+C {opin.sym} -400 -260 0 0 {name=p1002 lab=out}
+C {iopin.sym} -400 -220 0 0 {name=p1003 lab=x}
+C {ipin.sym} -400 -180 0 0 {name=p1004 lab=vbp}
+C {ipin.sym} -400 -140 0 0 {name=p1005 lab=vbn}
+C {iopin.sym} -400 -100 0 0 {name=p1006 lab=avdd}
+C {iopin.sym} -400 -60 0 0 {name=p1007 lab=avss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MI1
+W=380
+L=0.5
+nf=95
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -270 0 0 {name=p1 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 -300 0 1 {name=p2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -330 0 0 {name=p3 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -300 0 0 {name=p4 sig_type=std_logic lab=avdd}
+T {I1 0.95 mA, 95 bias units, Vsd margin at out 1.45 V and 1.7 V} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+W=200
+L=0.65
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 0 {name=p5 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 0 0 1 {name=p6 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 -30 0 0 {name=p7 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 0 0 0 {name=p8 sig_type=std_logic lab=out}
+T {L 0.65 for gm ro near 35, W keeps Cgs small against Cs} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MI2
+W=120
+L=2
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 270 0 0 {name=p9 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 300 0 1 {name=p10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 330 0 0 {name=p11 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 20 300 0 0 {name=p12 sig_type=std_logic lab=avss}
+T {I2 0.3 mA, long L for x impedance, low gm for noise} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MSH
+W=12
+L=0.5
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -270 0 0 {name=p13 sig_type=std_logic lab=g}
+C {lab_pin.sym} 380 -300 0 1 {name=p14 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 -330 0 0 {name=p15 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
+T {shift current 30 uA, low gm because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
+W=1
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
+C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
+T {0.38 V shift at tt, poly tracks the bias current, not Vt} 440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
+C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
+T {bypass, keeps the R Cgs2 pole out of the loop} 640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=x}
+C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
+T {3.2 pF, dominant pole at x, PM above 55 deg at 1 pF} 840 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
+W=24
+L=0.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 270 0 0 {name=p24 sig_type=std_logic lab=out}
+C {lab_pin.sym} 380 300 0 1 {name=p25 sig_type=std_logic lab=g}
+C {lab_pin.sym} 420 330 0 0 {name=p26 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 420 300 0 0 {name=p27 sig_type=std_logic lab=avss}
+T {low gm2 against gm1 keeps the loop overdamped} 460 280 0 0 0.2 0.2 {}
