@@ -1,0 +1,271 @@
+"""Phase margin of each follower's local loop, measured in the held state of the whole macro."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+CODES = (0, 63)
+LOADS = (0.2e-12, 1e-12)
+MODES = ("differential", "common-mode")
+SIDES = {"p": "xfp", "n": "xfn"}
+BIT_NAMES = ["t0", "t1", "t2", "t3", "t4", "t5"]
+PROBE_GATE = "g_probe"
+DC_PATH_HENRY = 1e6  # open above a few kHz, a short for the operating point
+
+
+class StabilityError(RuntimeError):
+    pass
+
+
+# NETLIST HANDLING
+def join_continuations(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def follower_subckt(netlist_text):
+    """The fesk_ssf subcircuit from the simulated netlist, as joined lines."""
+    lines = join_continuations(netlist_text)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] in (".subckt", "**.subckt") and words[1] == "fesk_ssf":
+            start = index
+        elif start is not None and words and words[0] in (".ends", "**.ends"):
+            return lines[start:index + 1]
+    raise StabilityError("fesk_ssf is not in the netlist")
+
+
+def probe_copy(subckt_lines):
+    """A copy of fesk_ssf with the loop opened at M2's gate by a voltage and a current probe.
+
+    M2 is the only NMOS with its drain on the output, so it is found by connection and
+    not by name, which keeps the copy valid for an extracted netlist.
+    """
+    header = subckt_lines[0].split()
+    ports = header[2:]
+    if "out" not in [port.lower() for port in ports]:
+        raise StabilityError("fesk_ssf has no port named out")
+    body = []
+    found = []
+    for line in subckt_lines[1:-1]:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and len(words) > 5 and "nfet" in words[5].lower() \
+                and words[1].lower() == "out":
+            found.append(words[2])
+            words[2] = PROBE_GATE
+            line = " ".join(words)
+        body.append(line)
+    if len(found) != 1:
+        raise StabilityError(f"expected one NMOS with its drain on out in fesk_ssf, found {len(found)}")
+    gate = found[0]
+    return [".subckt fesk_ssf_probe " + " ".join(ports)] + body + [
+        f"vprobe {gate} {PROBE_GATE} dc 0 ac 0",
+        f"iprobe 0 {PROBE_GATE} dc 0 ac 0",
+        ".ends fesk_ssf_probe",
+    ], gate.lower()
+
+
+def core_copy(text):
+    """fesk_core with both followers probed and DC-only paths for the floating B and A nodes."""
+    out = []
+    probed = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xfp", "xfn") and words[-1] == "fesk_ssf":
+            line = line.rstrip() + "_probe"
+            probed += 1
+        if words and words[0].lower() == ".ends":
+            out += [f"lheld_bp b_p vcmi {DC_PATH_HENRY}", f"lheld_bn b_n vcmi {DC_PATH_HENRY}",
+                    f"lheld_ap a_p inp {DC_PATH_HENRY}", f"lheld_an a_n inn {DC_PATH_HENRY}"]
+        out.append(line)
+    if probed != 2:
+        raise StabilityError(f"expected the followers xfp and xfn in fesk_core, found {probed}")
+    return "\n".join(out) + "\n"
+
+
+def analog_copy(text, netlist_text):
+    """fesk_analog as it is, less any instance whose cell the bench was not given.
+
+    The comparator is not among this bench's cells. Its input gates add some tens of
+    femtofarads to outputs that are swept from 0.2 to 1 pF, so it is left out.
+    """
+    defined = set(re.findall(r"^\s*\**\.subckt\s+(\S+)", netlist_text, re.I | re.M))
+    defined |= set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)) | {"fesk_core"}
+    out = []
+    for line in join_continuations(text):
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() not in {name.lower() for name in defined}:
+            print(f"left out: {words[0]} ({words[-1]} is not among the bench's cells)")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# DECK
+def deck(header, netlist, analog, vdd, folder, gate):
+    lines = [
+        "Fesk stability: follower loop gain in hold, Middlebrook double injection at M2's gate",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {analog}",
+        "",
+        "* SUPPLIES AND BIAS",
+        f"vavdd avdd 0 {vdd}",
+        "vavss avss 0 0",
+        "ibias ibias 0 10u",
+        "",
+        "* INPUTS AT THE COMMON MODE THROUGH 50 OHM",
+        "vsp sp 0 0.9",
+        "vsn sn 0 0.9",
+        "rsp sp inp 50",
+        "rsn sn inn 50",
+        "",
+        "* HELD STATE: PARK HOLDS S1 AND S2 OFF AND S3 ON",
+        "vclk clk 0 0",
+        "vpd pd 0 0",
+        f"vpark park 0 {vdd}",
+        "vswap swap 0 0",
+        "vcmpen cmp_en 0 0",
+        "vs2 s2_reset 0 0",
+    ]
+    lines += [f"v{bit} {bit} 0 0" for bit in BIT_NAMES]
+    lines += [
+        "",
+        "xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss",
+        "+ fesk_analog",
+        "cloadp outp 0 1p",
+        "cloadn outn 0 1p",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    plot = 0
+    cases = []
+    for code in CODES:
+        for bit, name in enumerate(BIT_NAMES):
+            lines.append(f"alter v{name} dc={vdd if code >> bit & 1 else 0}")
+        for load in LOADS:
+            lines += [f"alter cloadp c={load}", f"alter cloadn c={load}"]
+            for mode in MODES:
+                sign_n = -1 if mode == "differential" else 1
+                probe = {side: f"xdut.xcore.{instance}" for side, instance in SIDES.items()}
+                lines += [
+                    f"alter v.{probe['p']}.vprobe acmag=1",
+                    f"alter v.{probe['n']}.vprobe acmag={sign_n}",
+                    f"alter i.{probe['p']}.iprobe acmag=0",
+                    f"alter i.{probe['n']}.iprobe acmag=0",
+                    "ac dec 40 10k 20g",
+                ]
+                plot += 1
+                voltage_plot = f"ac{plot}"
+                lines += [
+                    f"alter v.{probe['p']}.vprobe acmag=0",
+                    f"alter v.{probe['n']}.vprobe acmag=0",
+                    f"alter i.{probe['p']}.iprobe acmag=1",
+                    f"alter i.{probe['n']}.iprobe acmag={sign_n}",
+                    "ac dec 40 10k 20g",
+                ]
+                plot += 1
+                vectors = []
+                for side, path in probe.items():
+                    injection = 1 if side == "p" else sign_n
+                    lines += [
+                        f"let tv_{side} = -{voltage_plot}.v({path}.{gate})/{voltage_plot}.v({path}.{PROBE_GATE})",
+                        f"let ti_{side} = -i(v.{path}.vprobe)/(i(v.{path}.vprobe) + ({injection}))",
+                        f"let t_{side} = (tv_{side}*ti_{side} - 1)/(tv_{side} + ti_{side} + 2)",
+                        f"let db_{side} = db(t_{side})",
+                        f"let ph_{side} = 180/pi*cph(t_{side})",
+                    ]
+                    vectors += [f"db_{side}", f"ph_{side}"]
+                result = folder / f"loop_{code}_{load * 1e12:g}p_{mode}.txt"
+                lines.append(f"wrdata {result} " + " ".join(vectors))
+                cases.append((code, load, mode, result))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), cases
+
+
+# MEASUREMENT
+def phase_margin(rows):
+    """Phase margin at the first fall of |T| through 0 dB, interpolated in log frequency."""
+    if not rows or rows[0][1] <= 0:
+        raise StabilityError("loop gain is below 0 dB at the lowest frequency")
+    for previous, current in zip(rows, rows[1:]):
+        if previous[1] > 0 >= current[1]:
+            share = previous[1] / (previous[1] - current[1])
+            frequency = math.exp(math.log(previous[0]) + share * (math.log(current[0]) - math.log(previous[0])))
+            phase = previous[2] + share * (current[2] - previous[2])
+            return 180 + phase, frequency
+    raise StabilityError("loop gain has no unity-gain crossing")
+
+
+def read_loop(path):
+    """Rows of (frequency, dB, degrees) for each side from a wrdata file."""
+    if not path.is_file():
+        raise StabilityError(f"{path.name}: ngspice wrote no result")
+    sides = {"p": [], "n": []}
+    for line in path.read_text().splitlines():
+        values = line.split()
+        if len(values) != 8:
+            continue
+        numbers = [float(value) for value in values]
+        sides["p"].append((numbers[0], numbers[1], numbers[3]))
+        sides["n"].append((numbers[0], numbers[5], numbers[7]))
+    if not sides["p"]:
+        raise StabilityError(f"{path.name}: no data")
+    return sides
+
+
+
+def main():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise StabilityError("not run by signoff: " + ", ".join(missing) + " unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    probe_lines, gate = probe_copy(follower_subckt(netlist.read_text()))
+    (folder / "fesk_ssf_probe.spice").write_text("\n".join(probe_lines) + "\n")
+    (folder / "fesk_core.spice").write_text(
+        core_copy((ROOT / "spice" / "fesk_core.spice").read_text()) + ".include fesk_ssf_probe.spice\n")
+    (folder / "fesk_analog.spice").write_text(
+        analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist.read_text()))
+
+    text, cases = deck(header, netlist, folder / "fesk_analog.spice", vdd, folder, gate)
+    deck_path = folder / "stability.sp"
+    deck_path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
+    (folder / "stability.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise StabilityError(f"ngspice exited with {run.returncode}, see stability.log")
+
+    worst = None
+    for code, load, mode, path in cases:
+        for side, rows in read_loop(path).items():
+            margin, crossing = phase_margin(rows)
+            print(f"side {side}, {mode}, {load * 1e12:g} pF, code {code}: {margin:.1f} deg at {crossing / 1e6:.0f} MHz")
+            if worst is None or margin < worst[0]:
+                worst = (margin, side, mode, load, code)
+    margin, side, mode, load, code = worst
+    print(f"worst case: side {side}, {mode}, {load * 1e12:g} pF load, trim code {code}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (StabilityError, OSError, ValueError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)
