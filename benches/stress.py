@@ -334,7 +334,7 @@ def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             raise StressError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ.get("SIGNOFF_DVDD", vdd))
@@ -350,7 +350,8 @@ def main():
         data.unlink()
     deck_path = folder / "stress.sp"
     deck_path.write_text(deck(header, netlist, nodes, data, dvdd))
-    run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
+    # ngspice drops model check files into its working folder, so it runs in the bench's own.
+    run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=folder)
     (folder / "stress.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small", run.stdout + run.stderr):
         raise StressError(f"ngspice failed (exit {run.returncode}), see {folder / 'stress.log'}")
