@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -270 0 0 {name=p1 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 -300 0 1 {name=p2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -330 0 0 {name=p3 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 sig_type=std_logic lab=avdd}
-T {I1 0.95 mA, 95 bias units, Vsd margin at out 1.45 V and 1.7 V} 60 -320 0 0 0.2 0.2 {}
+T {I1 0.85 mA, 95 units, Vsd margin with out at 1.45 V and avdd 1.7 V} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 W=200
 L=0.65
@@ -50,9 +50,9 @@ C {lab_pin.sym} 20 -30 0 0 {name=p7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=p8 sig_type=std_logic lab=out}
 T {L 0.65 for gm ro near 35, W keeps Cgs small against Cs} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MI2
-W=120
+W=180
 L=2
-nf=120
+nf=180
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {lab_pin.sym} 20 270 0 0 {name=p9 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 300 0 1 {name=p10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=p11 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 300 0 0 {name=p12 sig_type=std_logic lab=avss}
-T {I2 0.3 mA, long L for x impedance, low gm for noise} 60 280 0 0 0.2 0.2 {}
+T {I2 0.45 mA, long L for x impedance, low gm for noise} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MSH
-W=12
+W=4
 L=0.5
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,10 +86,10 @@ C {lab_pin.sym} 420 -270 0 0 {name=p13 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 -300 0 1 {name=p14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -330 0 0 {name=p15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
-T {shift current 30 uA, low gm because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
+T {shift current 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
-W=1
-L=40
+W=0.35
+L=38
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -106,9 +106,9 @@ C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
 T {3.2 pF, dominant pole at x, PM above 55 deg at 1 pF} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
-W=24
+W=12
 L=0.5
-nf=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
