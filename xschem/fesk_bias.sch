@@ -271,15 +271,34 @@ C {lab_pin.sym} 880 300 0 1 {name=p54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 330 0 0 {name=p55 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 920 300 0 0 {name=p56 sig_type=std_logic lab=avss}
 T {DAC cascode gate, leaves about 0.2 V on the DAC units} 960 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MRV
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -670 0 0 {name=p57 sig_type=std_logic lab=rv}
+C {lab_pin.sym} 1180 -700 0 1 {name=p58 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 -730 0 0 {name=p59 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1220 -700 0 0 {name=p60 sig_type=std_logic lab=avdd}
+T {opens the divider in power-down} 1260 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RV
 W=1
 L=27.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 -430 0 0 {name=p57 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1200 -370 0 0 {name=p58 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1180 -400 0 1 {name=p59 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1200 -430 0 0 {name=p61 sig_type=std_logic lab=rv}
+C {lab_pin.sym} 1200 -370 0 0 {name=p62 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1180 -400 0 1 {name=p63 sig_type=std_logic lab=avss}
 T {with RV2 the track output level moves 0.8 V per volt of avdd, as the window does} 1240 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=RV2
 W=0.35
@@ -287,9 +306,9 @@ L=34
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 -430 0 0 {name=p60 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1500 -370 0 0 {name=p61 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1480 -400 0 1 {name=p62 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1500 -430 0 0 {name=p64 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1500 -370 0 0 {name=p65 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1480 -400 0 1 {name=p66 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MREP
 W=10
 L=0.5
@@ -304,10 +323,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -170 0 0 {name=p63 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1180 -200 0 1 {name=p64 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1220 -230 0 0 {name=p65 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1220 -200 0 0 {name=p66 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1220 -170 0 0 {name=p67 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1180 -200 0 1 {name=p68 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1220 -230 0 0 {name=p69 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1220 -200 0 0 {name=p70 sig_type=std_logic lab=sr}
 T {replica of M1, 1/20 of its width} 1260 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNV
 W=9
@@ -323,12 +342,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 270 0 0 {name=p67 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1180 300 0 1 {name=p68 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 330 0 0 {name=p69 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1220 300 0 0 {name=p70 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1220 270 0 0 {name=p71 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1180 300 0 1 {name=p72 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1220 330 0 0 {name=p73 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1220 300 0 0 {name=p74 sig_type=std_logic lab=avss}
 T {replica current 22 uA, M1 density at code 32} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CV model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=p71 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1500 30 0 0 {name=p72 sig_type=std_logic lab=avss}
-T {vcmi decoupling 5 pF} 1540 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CV model=cap_mim_m3_1 W=19.4 L=19.4 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=p75 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1500 30 0 0 {name=p76 sig_type=std_logic lab=avss}
+T {vcmi decoupling 3 pF, sized against the wake-up budget} 1540 -20 0 0 0.2 0.2 {}
