@@ -272,9 +272,9 @@ C {lab_pin.sym} 920 330 0 0 {name=p55 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 920 300 0 0 {name=p56 sig_type=std_logic lab=avss}
 T {DAC cascode gate, leaves about 0.2 V on the DAC units} 960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MRV
-W=4
+W=40
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1220 -670 0 0 {name=p57 sig_type=std_logic lab=rv}
 C {lab_pin.sym} 1180 -700 0 1 {name=p58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 -730 0 0 {name=p59 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1220 -700 0 0 {name=p60 sig_type=std_logic lab=avdd}
-T {opens the divider in power-down} 1260 -720 0 0 0.2 0.2 {}
+T {opens the divider in power-down, wide so its Ron stays near 60 ohm} 1260 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RV
 W=1
 L=27.5
