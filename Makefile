@@ -34,3 +34,14 @@ build/cosim/fesk_cal_cosim.so: rtl/fesk_cal_cosim.v rtl/fesk_cal.sv
 	@mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/fesk_cal_cosim.v ../../rtl/fesk_cal.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# TESTS
+BENCHES := function sfdr offset wakeup power pdcurrent noise stability stress
+
+.PHONY: test typical
+test: all
+	python3 -m pytest -q
+	signoff run signoff/fesk.toml
+
+typical: all
+	@for bench in $(BENCHES); do signoff sim signoff/fesk.toml $$bench --corner tt || exit 1; done

@@ -37,8 +37,7 @@ cloadn outn 0 1p
 
 .control
 run
-meas tran avdd_current avg i(vavdd) from=100n to=300n
-let avdd_mw = -avdd_current * {vdd} * 1e3
-print avdd_mw
+let avdd_power = -v(avdd) * i(vavdd) * 1e3
+meas tran avdd_mw avg avdd_power from=100n to=300n
 .endc
 .end
