@@ -96,8 +96,8 @@ def core_copy(text):
 def analog_copy(text, netlist_text):
     """fesk_analog as it is, less any instance whose cell the bench was not given.
 
-    The comparator is not among this bench's cells. Its input gates add some tens of
-    femtofarads to outputs that are swept from 0.2 to 1 pF, so it is left out.
+    Such an instance is named in the output. The comparator is the likely one, and its input
+    gates add only some tens of femtofarads to outputs that are swept from 0.2 to 1 pF.
     """
     defined = set(re.findall(r"^\s*\**\.subckt\s+(\S+)", netlist_text, re.I | re.M))
     defined |= set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)) | {"fesk_core"}
