@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand and reported faults that
+they could show. A second reading of the plan added two cases (S1 and S2 below). The
+plan was fixed where a case held, and every case keeps the test or run that covers it.
+"Not yet run" means that no run covers the case yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - At ff_hot with a full-scale input, an NMOS in the common substrate with a terminal
+       on a boosted node sees 2.8 to 3.0 V from drain or gate to bulk. A cascode bounds
+       only drain to source and gate to drain.
+     - Every NMOS on a boosted node sits in an isolated p-well over deep n-well, tied to
+       its source or to the input. PMOS wells sit on the boosted node. The boost
+       capacitor is a MIM. The stress figure counts every terminal pair, bulk included.
+     - ``stress`` bench at every corner (DC +FS and -FS, a full-scale tone, track starts,
+       power-down entry and exit), printing the worst device and pair and the well
+       junction biases. The planted fault that moves a discharge device's bulk to avss
+       is not written yet.
+   * - R2
+     - high
+     - At ff_hot, +FS held through a hold: at track start S1's gate reaches Vin + AVDD
+       while A still sits at the hold common mode, so Vgd(S1) is 2.13 V.
+     - Boost efficiency at most 0.85 at ff_hot, and S1's on-resistance budgeted at
+       ss_hot with that drive.
+     - ``stress`` bench at ff_hot with DC +FS, printing the peak Vgd(S1) in the first
+       0.5 ns of each track and at power-down exit.
+   * - R3
+     - high
+     - With a regular-threshold follower the B window at 1.7 V and -20 C is about
+       0.2 V. With low-threshold devices at fs, -20 C it was 0.34 V against a 0.377 Vpp
+       swing.
+     - Level-shifted feedback in the follower (M2's gate a resistor-set shift above X),
+       M1 a low-threshold PMOS in its own well, VCMI from a replica of M1, and fs_cold
+       as a corner.
+     - DC sweep of fesk_ssf at every corner, run in a scratch harness (the window holds
+       at every corner, with 12 mV to spare at ss_hot). ``function`` and ``sfdr`` run at
+       fs_cold.
+   * - R4
+     - high
+     - With B floating through all twelve trim updates in park, each code also moved
+       the follower's gate charge onto B. The parked step was 15 to 30% larger than in
+       hold, so the average under-corrected.
+     - In park, S2 re-references B after every trim update and is open for a full
+       cycle before each decision. The trimmed offset is measured in normal track and
+       hold.
+     - ``offset`` bench: calibration, then normal track and hold. The parked step and
+       the held step agree in the typical mismatch runs. The forced +10 mV case and the
+       64-code sweep are not yet run.
+   * - R5
+     - medium
+     - At ss_cold, S1's injection moves B's common mode 20 to 45 mV below VCMI in hold,
+       and with VCMI at its tolerance the negative peak leaves the window.
+     - VCMI is set for the held B level, and the window budget carries the step.
+     - Sampler harness runs at every corner (B's common mode falls 53 to 66 mV in
+       hold). The core transient printing B's common mode against VCMI, and the sfdr run
+       with VCMI forced 30 mV off, are not yet run.
+   * - R6
+     - medium
+     - The DAC into one follower moves M1's current by 25 to 40%, so the range is
+       lopsided and the average leaves a curvature residue. With 10 + 10 mV of
+       untrimmed and comparator offset one search saturates.
+     - Budget against the smaller side. Untrimmed offset at most 9 mV and comparator
+       offset at most 7 mV (3 sigma). M1's current at code 63 at most 0.8 I1.
+     - Trim range measured in a scratch harness at every corner. The 64-code sweep in
+       normal hold at every corner and the model-based calibration sweep are not yet
+       run.
+   * - R7
+     - medium
+     - A higher code lowers outp - outn. A signed step fails trim_step, and a search
+       with the opposite keep rule runs to code 0 and raises sat.
+     - trim_step is the magnitude (V(0) - V(63)) / 63. The search keeps a trial bit
+       while outp > outn after un-swapping.
+     - ``offset`` bench prints trim_step_mv and the final code. The calibration bench
+       case with +10 mV that expects a code above 32 is not built yet.
+   * - R8
+     - medium
+     - The 40 offset runs dominate CI time, and a fault on a long row multiplies it.
+     - CPU time per simulated microsecond measured at the first landing, ``minutes``
+       set on every bench, planted faults on short rows.
+     - CI log with each bench's CPU time and the total wall time, recorded in the
+       README.
+   * - R9
+     - answered
+     - A drawn core cannot get DRC, LVS or extraction checks in a configuration of kind
+       models.
+     - The drawn core gets its own configuration of kind analog, and the models
+       configuration simulates the extracted core through each leaf's layout key.
+     - Not yet run: no cell is drawn.
+   * - S1
+     - high
+     - The core's wires between the four drawn cells (A, B, the boosted gates and the
+       crossed outputs) would get no DRC, LVS or extraction. 1 fF more coupling from
+       S1p's gate to B_p than on the other side gives 2.3 mV of offset that calibration
+       cannot remove, because S1 never switches in park.
+     - fesk_core is drawn as one assembled layout, with DRC, LVS and extraction on the
+       whole, and that netlist replaces the four cells and the estimated wires in every
+       row.
+     - Not yet run: no cell is drawn. Listed as pending with the drawn core.
+   * - S2
+     - high
+     - The follower's loop can pass with B driven and fail in hold, where B is fed only
+       through Cs and A's common mode floats. M1's gate capacitance against Cs cuts its
+       effective gm, most of all in common mode.
+     - The loop is measured in the held state (S1 and S2 off, S3 on, B fed only through
+       Cs), and the lower of the differential and common-mode margins is reported.
+     - ``stability`` bench, both sides, both modes, 0.2 and 1 pF, codes 0 and 63, at
+       every corner.
