@@ -288,11 +288,16 @@ def junctions(devices, time, waves):
             reverse = diffusion - bulk if device["kind"] == "nfet" else bulk - diffusion
             rows.append((f"{TERMINAL_NAMES[terminal]} to bulk", device["name"], reverse))
     summary = {}
+    forward = []
     for kind, name, reverse in rows:
         index = int(np.argmin(reverse))
-        if kind not in summary or reverse[index] < summary[kind][0]:
-            summary[kind] = (float(reverse[index]), name, float(time[index]))
-    return summary
+        least = (float(reverse[index]), name, float(time[index]))
+        if kind not in summary or least[0] < summary[kind][0]:
+            summary[kind] = least
+        if least[0] < -FORWARD_LIMIT:
+            forward.append((kind,) + least)
+    forward.sort(key=lambda row: row[1])
+    return summary, forward
 
 
 def rising_edges(time, wave, threshold):
@@ -366,9 +371,14 @@ def main():
         print(f"  {name} {TERMINAL_NAMES[first]} to {TERMINAL_NAMES[second]} {value:.3f} V at {at * 1e9:.2f} ns")
 
     print("junction reverse bias, least over the run:")
-    for kind, (reverse, name, at) in sorted(junctions(devices, time, waves).items()):
+    summary, forward = junctions(devices, time, waves)
+    for kind, (reverse, name, at) in sorted(summary.items()):
         flag = "  FORWARD BIASED" if reverse < -FORWARD_LIMIT else ""
         print(f"  {kind}: {reverse:.3f} V at {name}, {at * 1e9:.2f} ns{flag}")
+    if forward:
+        print(f"junctions forward biased by more than {FORWARD_LIMIT} V:")
+    for kind, reverse, name, at in forward:
+        print(f"  {name} {kind}: {reverse:.3f} V at {at * 1e9:.2f} ns")
 
     print(f"gate to A of S1, peak in the first {TRACK_WINDOW * 1e9:.1f} ns of a track:")
     for name, (peak, start), exits, count in track_start_stress(devices, time, waves, vdd):

@@ -28,10 +28,10 @@ spiceprefix=X
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 -300 0 1 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=in}
-T {S1, Ron 46 ohm at ss_hot with eta 0.82, p-well tied to in} 60 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=bot}
+T {S1, Ron 46 ohm at ss_hot with eta 0.82. P-well on bot, which is in while tracking and avss in hold and power-down, so out below in forward-biases nothing} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MDM
-W=64
+W=32
 L=0.15
 nf=8
 mult=1
@@ -45,10 +45,20 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -330 0 0 {name=l5 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1180 -300 0 1 {name=l6 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1180 -300 0 1 {name=l6 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1220 -270 0 0 {name=l7 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1220 -300 0 0 {name=l8 sig_type=std_logic lab=in}
-T {dummy on phi1b, takes back most of the charge MS1 leaves on out, hold step on b 20 to 55 mV} 1260 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -300 0 0 {name=l8 sig_type=std_logic lab=out}
+T {dummy, takes back most of the charge MS1 leaves on out. P-well on out, because its gate follows steps of out behind RDM. Without body effect 32 um gives the hold step that 64 um gave with the p-well on in} 1260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RDM
+W=0.35
+L=2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 -330 0 0 {name=l70 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1600 -270 0 0 {name=l71 sig_type=std_logic lab=dummy}
+C {lab_pin.sym} 1580 -300 0 1 {name=l72 sig_type=std_logic lab=avss}
+T {about 2 kohm, 150 ps with the dummy gate. Keeps steps of out off phi1b, and lets S1 close before the dummy lets go of its charge at track start. 8 kohm moved the hold step and cost 8 dB of SINAD} 1640 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 400 -270 0 0 {name=l10 sig_type=std_logic lab=bot}
@@ -116,7 +126,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=bot}
 T {pulls ctl to bot at track start, narrow so ctl falls slowly and kicks top less} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCH
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -133,10 +143,10 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 1180 0 0 1 {name=l26 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=bot}
-T {holds ctl at bot once the gate is up, so MTG sees only the boost} 1260 -20 0 0 0.2 0.2 {}
+T {holds ctl at bot once the gate is up, so MTG sees only the boost. 2 um keeps ctl within 0.2 V of bot when top drops at hold entry} 1260 -20 0 0 0.2 0.2 {}
 T {HOLD PATH} -40 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MBP
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -153,10 +163,10 @@ C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=bot}
 C {lab_pin.sym} -20 300 0 1 {name=l30 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=avss}
-T {discharges the bottom plate in hold} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MCP
+T {discharges the bottom plate in hold. 1 um, slow enough that MRC keeps top within 0.2 V of avdd while bot falls, and bot still reaches avss within 3 ns} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MCP
 W=1
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -165,14 +175,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 270 0 0 {name=l33 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 380 300 0 1 {name=l34 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 330 0 0 {name=l35 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 420 300 0 0 {name=l36 sig_type=std_logic lab=avdd}
-T {turns MTG off in hold, minimum. Only its gate sees the boost, so the well stays on avdd} 460 280 0 0 0.2 0.2 {}
+T {turns MTG off in hold, low Vt so it starts early in the gate fall. Only its gate sees the boost, so the well stays on avdd} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MRC
 W=10
 L=0.15
@@ -191,7 +201,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l37 sig_type=std_logic lab=top}
 C {lab_pin.sym} 780 300 0 1 {name=l38 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 330 0 0 {name=l39 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 820 300 0 0 {name=l40 sig_type=std_logic lab=top}
-T {recharges the boost capacitor in hold and feeds the gate from avdd at track start, well on top} 860 280 0 0 0.2 0.2 {}
+T {recharges the boost capacitor in hold, well on top. Its avdd side forward-biases if top falls 0.2 V below avdd, which MCU and MBP prevent} 860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MDC
 W=4
 L=0.15
@@ -230,5 +240,24 @@ C {lab_pin.sym} 1580 300 0 1 {name=l46 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1620 330 0 0 {name=l47 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 300 0 0 {name=l48 sig_type=std_logic lab=avss}
 T {gate discharge, sets the fall of the gate at sampling} 1660 280 0 0 0.2 0.2 {}
-T {WELLS} -40 460 0 0 0.4 0.4 {}
-T {Isolated p-wells over one deep n-well at avdd: MS1 on in, MIN MCK MCH on bot, MDC on mid. The junction diodes are left out because the kit diode stalls the transient.} -40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MCU
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 570 0 0 {name=l60 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 380 600 0 1 {name=l61 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 420 630 0 0 {name=l62 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 420 600 0 0 {name=l63 sig_type=std_logic lab=avdd}
+T {raises ctl as soon as phi1 falls, so MTG turns off before the gate discharge drains top through it. 2 um beats MCH while the gate is still high} 460 580 0 0 0.2 0.2 {}
+T {WELLS} -40 760 0 0 0.4 0.4 {}
+T {Isolated p-wells over one deep n-well at avdd: MS1 MIN MCK MCH on bot, MDM on out, MDC on mid. The junction diodes are left out because the kit diode stalls the transient.} -40 820 0 0 0.2 0.2 {}
