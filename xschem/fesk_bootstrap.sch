@@ -163,7 +163,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=bot}
 C {lab_pin.sym} -20 300 0 1 {name=l30 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=avss}
-T {discharges the bottom plate in hold. 1 um, slow enough that MRC keeps top within 0.2 V of avdd while bot falls, and bot still reaches avss within 3 ns} 60 280 0 0 0.2 0.2 {}
+T {discharges the bottom plate in hold. 1 um, slow enough that MRC keeps top within 0.2 V of avdd while bot falls, and bot is within 20 mV of avss 3 ns into hold at ss_cold} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MCP
 W=1
 L=0.35
