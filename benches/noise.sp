@@ -49,8 +49,11 @@ cw_bn b_n avss 15f
 cw_outp outp avss 20f
 cw_outn outn avss 20f
 cw_phi1 phi1 avss 30f
+cw_phi1b phi1b avss 30f
 cw_phi2 phi2 avss 20f
 cw_phi3 phi3 avss 20f
+cw_phi3b phi3b avss 20f
+cw_cmpclk cmpclk avss 20f
 cw_xp x_p avss 10f
 cw_xn x_n avss 10f
 cw_vcmi vcmi avss 20f
