@@ -213,11 +213,16 @@ def read_loop(path):
     if not path.is_file():
         raise StabilityError(f"{path.name}: ngspice wrote no result")
     sides = {"p": [], "n": []}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         values = line.split()
-        if len(values) != 8:
+        if not values:
             continue
-        numbers = [float(value) for value in values]
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            numbers = []
+        if len(numbers) != 8 or not all(map(math.isfinite, numbers)):
+            raise StabilityError(f"{path.name}, line {number}: expected 8 finite numbers, read {line.strip()[:80]!r}")
         sides["p"].append((numbers[0], numbers[1], numbers[3]))
         sides["n"].append((numbers[0], numbers[5], numbers[7]))
     if not sides["p"]:

@@ -231,7 +231,10 @@ def read_waveforms(path):
         raise StressError(f"{path}: ngspice wrote no waveforms")
     with path.open() as handle:
         names = handle.readline().split()
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise StressError(f"{path}: cannot read the waveforms: {error}") from None
     if table.shape[0] < 100 or table.shape[1] != len(names):
         raise StressError(f"{path}: {table.shape} values for {len(names)} columns")
     if not np.all(np.isfinite(table)):
