@@ -90,7 +90,7 @@ def run(folder, name, deck):
                                   stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|singular matrix|timestep too small|simulation interrupted", line, re.I)
+              if re.search(r"\berror\b|singular matrix|timestep too small|simulation interrupted|simulations? aborted", line, re.I)
               and "no error" not in line.lower()]
     if finished.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {path} (exit {finished.returncode}): "

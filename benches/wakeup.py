@@ -52,8 +52,8 @@ wrdata ready.txt v(ready)"""
     ready_at = time[high[0]]
 
     outside = np.flatnonzero((np.abs(held - final) > LSB) | (instants < ready_at))
-    if outside.size and outside[-1] + 1 >= count - SETTLED_PERIODS:
-        raise BenchError("the held output leaves the 1 LSB band inside the settled window")
+    if outside.size and outside[-1] >= count - SETTLED_PERIODS:
+        raise BenchError("inside the settled window the held output leaves the 1 LSB band or ready is low")
     valid = instants[outside[-1] + 1] if outside.size else instants[0]
 
     print(f"time_us = {(valid - RELEASE) * 1e6:.4f}")

@@ -668,7 +668,7 @@ def test_wakeup_time(tmp_path, monkeypatch, capsys, last_outside, ready_step, va
 @pytest.mark.parametrize("options, message", [
     ({"last_outside": 40, "ready_step": 5003, "unsettled": True}, "has not settled"),
     ({"last_outside": 40, "ready_step": 0}, "ready never rose"),
-    ({"last_outside": 40, "ready_step": 13500}, "leaves the 1 LSB band inside the settled window"),
+    ({"last_outside": 40, "ready_step": 13500}, "leaves the 1 LSB band or ready is low"),
 ])
 def test_wakeup_faults_fail(tmp_path, monkeypatch, options, message):
     signoff_environment(monkeypatch, tmp_path)
