@@ -1,0 +1,70 @@
+# Fesk
+
+Fesk is a differential track-and-hold front end in SKY130 at 1.8 V and 100 MS/s. It sits ahead of
+the 8-bit ADC in the receive lane of an optical-link chip. Each side has a bootstrapped NMOS
+sampling switch, a 1 pF MIM sampling capacitor with bottom-plate sampling, and a modified super
+source follower that drives the 1 pF input of the next stage. A 6-bit current DAC trims the output
+offset, and a StrongARM comparator with a small state machine finds the trim code at every wake-up.
+
+```
+               clk   pd   ibias (10 uA)
+                |    |     |
+      +---------v----v-----v-------------------------------------------+
+inp --+- S1p (boosted) --A_p--||Cs_p--B_p--> follower p --+  crossed   |
+      |                   |              | S2p             \          +--> outp (1 pF)
+      |             S3 (hold short)      +--- VCMI          x         |
+      |                   |              | S2n             /          +--> outn (1 pF)
+inn --+- S1n (boosted) --A_n--||Cs_n--B_n--> follower n --+            |
+      |  clock generator   bias and VCMI   trim DAC -> X_p   StrongARM |
+      +--------------------------------------^-----------------^------+
+                                              |   fesk_cal      | cmp
+                                              +-- trim[5:0], park, swap, cmp_en, s2_reset
+```
+
+In track (clk high) S1 and S2 are closed and Cs holds the input against VCMI. When clk falls, S2
+opens first and S1 follows 100 to 400 ps later, so S1's charge reaches B only as common mode. In
+hold S3 shorts the two bottom plates, and B_p - B_n carries the sample with an inverted sign, which
+the crossed follower outputs restore. The next stage samples outp - outn late in hold.
+
+## Results
+
+
+## Use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
+with XSPICE and d_cosim, xschem, Verilator, the sky130A PDK under `$PDK_ROOT`, and Python 3 with
+numpy and pytest. `signoff` judges the benches against the specification. The last line it prints
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+is on the list in `signoff/pending`.
+
+```
+make typical    # build, then every bench at the typical corner, printing its figures
+make test       # build, then the tests: pytest and signoff run signoff/fesk.toml
+```
+
+`.ci/run` installs the Python packages and runs `make test` in a fresh clone.
+
+## Ports
+
+| port | direction | function |
+| --- | --- | --- |
+| avdd, avss | supply | analog supply, 1.7 to 1.9 V |
+| dvdd, dvss | supply | logic supply, same range |
+| inp, inn | in | 0.9 Vpp differential full scale around 0.9 V, from a 100 ohm differential source |
+| outp, outn | out | held output, 1 pF load each |
+| clk | in | 100 MHz sample clock, track while high |
+| pd | in | power-down, active high, asynchronous |
+| ibias | in | 10 uA sunk by the bench, gated in power-down |
+| ready, sat | out | calibration done, and a search ended at code 0 or 63 |
+
+## Files
+
+| folder | content |
+| --- | --- |
+| `xschem/` | leaf cells: fesk_bootstrap, fesk_samplecap, fesk_plate_switch, fesk_ssf, fesk_trimdac, fesk_strongarm, fesk_clockgen, fesk_bias |
+| `spice/` | fesk_core and fesk_analog, with the estimated wire loads |
+| `rtl/` | fesk_cal and its d_cosim wrapper |
+| `benches/` | one ngspice deck or command bench for each row |
+| `fesk/` | measurement code (spectrum, waveform sampling), installed with `pip install .` |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | design review and design notes |
