@@ -66,6 +66,7 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 {control}
+rusage totaltime
 .endc
 .end
 """

@@ -89,5 +89,6 @@ if shift_uv > 0
 else
   echo "shift resistors show no noise, so the estimate is withheld"
 end
+rusage totaltime
 .endc
 .end

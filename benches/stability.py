@@ -190,7 +190,7 @@ def deck(header, netlist, analog, vdd, folder, gate):
                 result = folder / f"loop_{code}_{load * 1e12:g}p_{mode}.txt"
                 lines.append(f"wrdata {result} " + " ".join(vectors))
                 cases.append((code, load, mode, result))
-    lines += [".endc", ".end", ""]
+    lines += ["rusage totaltime", ".endc", ".end", ""]
     return "\n".join(lines), cases
 
 
@@ -257,15 +257,19 @@ def main():
         raise StabilityError(f"ngspice exited with {run.returncode}, see stability.log")
 
     worst = None
+    by_mode = {}
     for code, load, mode, path in cases:
         for side, rows in read_loop(path).items():
             margin, crossing = phase_margin(rows)
             print(f"side {side}, {mode}, {load * 1e12:g} pF, code {code}: {margin:.1f} deg at {crossing / 1e6:.0f} MHz")
             if worst is None or margin < worst[0]:
                 worst = (margin, side, mode, load, code)
+            by_mode[mode] = min(margin, by_mode.get(mode, margin))
     margin, side, mode, load, code = worst
     print(f"worst case: side {side}, {mode}, {load * 1e12:g} pF load, trim code {code}")
     print(f"phase_margin_deg = {margin:.2f}")
+    print(f"differential_margin_deg = {by_mode['differential']:.2f}")
+    print(f"common_mode_margin_deg = {by_mode['common-mode']:.2f}")
 
 
 if __name__ == "__main__":

@@ -219,6 +219,7 @@ set wr_vecnames
 save {saved}
 run
 wrdata {data_path} {saved}
+rusage totaltime
 .endc
 .end
 """

@@ -22,6 +22,26 @@ Sampler
   to -23 mV, at the cost of a slower gate rise (535 ps at ss_hot).
 - **Minimum length.** pfet_01v8_lvt has a 0.35 um minimum length in this kit. A shorter
   device gives "could not find a valid modelname".
+- **S1 forward-biased in power-down.** With S1's p-well on the input, A decayed to about
+  0.3 V in power-down while the input stayed at 1.125 V, which forward-biased S1 and its
+  dummy to their p-well by 0.66 V. S1's p-well now sits on the bottom plate of the boost
+  capacitor, which is the input while tracking and avss in hold and power-down.
+- **phi1b kicked above avdd.** The 64 um dummy's gate carried A's steps straight into
+  phi1b, which rose 0.14 V above avdd at power-down exit. The dummy is now 32 um, its gate
+  is fed from phi1b through about 2 kohm of poly, and its p-well sits on A. With its
+  p-well on avss the body effect weakened it (the hold step grew 19 mV), and at 64 um on A
+  it over-compensated (SINAD 40 dB). An 8 kohm feed cost 8 dB of SINAD.
+- **Recharge PMOS forward-biased at hold entry.** The gate discharge drained the boost
+  capacitor's top plate through the gate transfer switch, which stayed on, so the recharge
+  PMOS's drain fell 0.56 V below its well. A PMOS on phi1 now turns the transfer switch off
+  first (under 0.2 V at every corner). A well switch for the recharge PMOS was tried and
+  dropped, because it loaded the boosted gate and cost 4 dB of SINAD. A series recharge
+  device was also dropped, because it was itself forward-biased by 0.5 V.
+- **Held nodes floating in power-down.** With S2 and S3 open in power-down, the followers'
+  collapse pulled B below avss at entry (S2's drain forward-biased 0.21 to 0.34 V), and at
+  exit S2 closed onto a B far from VCMI, which moved A by 0.36 V in 100 ps. The clock
+  generator now keeps S2 and S3 closed in power-down (S1 stays open). The stress figure at
+  ff_hot went from 2.041 to 1.936 V (``stress`` at ff_hot).
 
 Follower, trim DAC and bias
 ---------------------------
@@ -59,3 +79,35 @@ Calibration
   to 11 mV, above its 7 mV budget, and its trip points with and without the swap were
   not symmetric (the two search results summed to -0.3 to -3.4 mV instead of 0), so the
   average did not cancel it. A larger offset also widens the codes' curvature residue.
+
+Comparator and clock generator
+------------------------------
+
+- **Non-overlaps too long.** The first clock generator had about seven gate stages in each
+  feedback path, and its non-overlaps were 370 to 510 ps at tt against a 400 ps limit.
+  NOR gates now take phi1 and phi3 straight from the output pins, so each non-overlap is
+  three stages (190 to 340 ps over the corners, scratch harness with estimated loads).
+- **Latch loading the comparator.** A NAND latch on the StrongARM outputs loaded the two
+  output nodes unequally, depending on the stored state, and gave several mV of offset
+  toward one input. Each output node now drives its own small inverter into a NOR latch.
+- **Swap gates not symmetric.** Regular-threshold transmission gates barely conduct at
+  ss_cold with inputs at 1.2 V, so the tail kick recovered through a high, poorly matched
+  resistance and the offset differed by up to 4 mV between the two swap states. The swap
+  gates are now low-threshold PMOS pass gates (12/0.35 um).
+- **Comparator offset.** The 8/0.5 um input pair gave 9.2 mV (3 sigma) at ss_cold, and the
+  first ``offset`` run with it gave a trimmed offset of 2.52 mV in one of 8 samples at tt.
+  A 20/0.5 um pair gives 5.6 mV, and the trimmed offset at tt became 0.02 to 0.27 mV over
+  the same samples (``offset`` at tt).
+- **Comparator noise.** The estimate was 0.33 mVrms. 42 fF on each integration node and a
+  2 um tail bring it to 0.25 mVrms (a .noise estimate over the measured integration time).
+
+Benches
+-------
+
+- **Silent skips in result files.** The stability bench skipped result lines that did not
+  hold eight values, so a cut-off file could still give a margin, and the stress bench let
+  a garbled waveform file fail without naming it. Both now fail with the file and line.
+  The tests in ``tests/test_benches.py`` found both.
+- **Schematics.** The leaf schematics were first laid out by scratch scripts outside the
+  repository, because every pin is joined by a label at its exact coordinate. They are
+  edited as schematics from here on, and no generator is part of the project.

@@ -475,8 +475,12 @@ def test_stability_reports_the_worst_case(tmp_path, monkeypatch, capsys, worst_f
     assert "phase_margin_deg = 41.50" in output
     if worst_first:
         assert "worst case: side p, differential, 0.2 pF load, trim code 0" in output
+        assert "differential_margin_deg = 41.50" in output
+        assert "common_mode_margin_deg = 43.00" in output
     else:
         assert "worst case: side n, common-mode, 1 pF load, trim code 63" in output
+        assert "differential_margin_deg = 43.00" in output
+        assert "common_mode_margin_deg = 41.50" in output
     assert "left out: xbias (fesk_bias is not among the bench's cells)" in output
 
 
