@@ -42,7 +42,7 @@ BENCHES := function sfdr offset wakeup power pdcurrent noise stability stress
 test: all
 	python3 -m pytest -q
 	signoff run signoff/fesk.toml
-	python3 benches/cpu_time.py build/signoff/fesk/spec
+	python3 benches/run_time.py build/signoff/fesk/spec
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/fesk.toml $$bench --corner tt || exit 1; done

@@ -66,7 +66,6 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 {control}
-rusage totaltime
 .endc
 .end
 """

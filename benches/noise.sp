@@ -89,6 +89,5 @@ if shift_uv > 0
 else
   echo "shift resistors show no noise, so the estimate is withheld"
 end
-rusage totaltime
 .endc
 .end

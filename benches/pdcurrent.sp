@@ -39,6 +39,5 @@ run
 meas tran avdd_current avg i(vavdd) from=200n to=400n
 let avdd_ua = -avdd_current * 1e6
 print avdd_ua
-rusage totaltime
 .endc
 .end

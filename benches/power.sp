@@ -39,6 +39,5 @@ cloadn outn 0 1p
 run
 let avdd_power = -v(avdd) * i(vavdd) * 1e3
 meas tran avdd_mw avg avdd_power from=100n to=300n
-rusage totaltime
 .endc
 .end

@@ -42,6 +42,5 @@ cloadn outn 0 1p
 .control
 run
 wrdata held.txt v(outp)-v(outn)
-rusage totaltime
 .endc
 .end

@@ -190,7 +190,7 @@ def deck(header, netlist, analog, vdd, folder, gate):
                 result = folder / f"loop_{code}_{load * 1e12:g}p_{mode}.txt"
                 lines.append(f"wrdata {result} " + " ".join(vectors))
                 cases.append((code, load, mode, result))
-    lines += ["rusage totaltime", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines), cases
 
 

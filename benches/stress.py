@@ -219,7 +219,6 @@ set wr_vecnames
 save {saved}
 run
 wrdata {data_path} {saved}
-rusage totaltime
 .endc
 .end
 """

@@ -28,6 +28,37 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 
 ## Results
 
+Every figure below comes from the schematics (no cell is drawn yet), from one CI run of commit
+19374e3 (`signoff run signoff/fesk.toml` in a fresh clone, 2026-12-19). The worst value over the
+row's corners and mismatch samples is given with the place where it occurred.
+
+| row | limit | worst | where | source |
+| --- | --- | --- | --- | --- |
+| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 66.05 dB | tt | schematic |
+| function (SINAD, every corner) | >= 50 dB | 56.89 dB | ss_hot | schematic |
+| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 57.42 dBc | ss_hot | schematic; the row asks for the extracted core |
+| sfdr_stretch | >= 60 dBc at tt | 66.68 dBc | tt | schematic |
+| offset_trimmed (8 samples a corner) | <= 2 mV | 0.61 mV | fs_cold, sample 2 | schematic with the logic |
+| offset_untrimmed (reported) | <= 9 mV budget | 1.86 mV | ss_cold, sample 6 | schematic |
+| trim_step | 0.70 to 0.80 mV | 0.770 mV | tt | schematic |
+| wakeup | <= 1.0 us | 0.709 us | every corner | schematic with the logic |
+| power | <= 9 mW | 3.97 mW | tt | schematic |
+| pd_current | <= 10 uA | 6.85 uA | ff_hot | schematic |
+| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 230.4 uVrms | tt | schematic |
+| stability (held state) | >= 45 deg | 68.8 deg | fs_cold | schematic |
+| stability_held_common_mode | >= 45 deg | 68.8 deg | fs_cold | schematic |
+| stress | <= 1.95 V | 1.936 V | ff_hot | schematic |
+| model_sfdr | <= 3 dB | not built | | |
+| cal_bench, cal_reset | 0 | not built | | |
+| cal_setup_slack, cal_hold_slack, cal_route | >= 0 ns, 0 | not built | | |
+
+The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand in
+`signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
+reset test and flow, the planted faults and the datasheet).
+
+The spec check of that run took 1244 s of wall time on 8 cores. The whole macro simulates at
+about 90 s of CPU per simulated microsecond on an idle core (function at tt alone) and 120 to
+220 s per microsecond with every core busy in CI. `make test` prints the time of every bench.
 
 ## Use
 
@@ -42,7 +73,8 @@ make typical    # build, then every bench at the typical corner, printing its fi
 make test       # build, then the tests: pytest and signoff run signoff/fesk.toml
 ```
 
-`.ci/run` installs the Python packages and runs `make test` in a fresh clone.
+`.ci/run` installs what it needs and runs `make test` in a fresh clone. `make test` also prints
+the time that each bench took.
 
 ## Ports
 
