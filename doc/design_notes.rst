@@ -108,6 +108,10 @@ Benches
   hold eight values, so a cut-off file could still give a margin, and the stress bench let
   a garbled waveform file fail without naming it. Both now fail with the file and line.
   The tests in ``tests/test_benches.py`` found both.
+- **Bench times.** ngspice's ``rusage`` prints on stderr, which signoff does not keep in a
+  deck's log, and its ``shell`` and backquote commands cannot name ngspice's own process.
+  The time of each run is therefore taken from its folder's file times, and signoff runs one
+  single-threaded ngspice a core, so that wall time stands for CPU time.
 - **Schematics.** The leaf schematics were first laid out by scratch scripts outside the
   repository, because every pin is joined by a label at its exact coordinate. They are
   edited as schematics from here on, and no generator is part of the project.
