@@ -28,8 +28,8 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 
 ## Results
 
-Every figure below comes from the schematics (no cell is drawn yet), from one CI run of commit
-19374e3 (`signoff run signoff/fesk.toml` in a fresh clone, 2026-12-19). The worst value over the
+Every figure below comes from the schematics (no cell is drawn yet), from the CI run of commit
+992b0bf (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
 row's corners and mismatch samples is given with the place where it occurred.
 
 | row | limit | worst | where | source |
@@ -56,9 +56,11 @@ The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand 
 `signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
 reset test and flow, the planted faults and the datasheet).
 
-The spec check of that run took 1244 s of wall time on 8 cores. The whole macro simulates at
-about 90 s of CPU per simulated microsecond on an idle core (function at tt alone) and 120 to
-220 s per microsecond with every core busy in CI. `make test` prints the time of every bench.
+That run took 1048 s of wall time on 8 cores, 1024 s of it in the spec check, and its benches
+took 7779 s in all (offset 5451 s over 41 runs, wakeup 936 s, sfdr 763 s, stress 285 s, function
+266 s). The whole macro simulates at about 90 s of CPU per simulated microsecond on an idle core
+(function at tt alone) and 110 to 200 s per microsecond with every core busy in CI. `make test`
+prints the time of every bench.
 
 ## Use
 
