@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from deck import BenchError, environment
+
 ROOT = Path.cwd()
 CODES = (0, 63)
 LOADS = (0.2e-12, 1e-12)
@@ -75,14 +77,14 @@ def probe_copy(subckt_lines):
     ], gate.lower()
 
 
-def core_copy(text):
-    """fesk_core with both followers probed and DC-only paths for the floating B and A nodes."""
+def core_copy(text, probe=True):
+    """fesk_core with DC-only paths for the floating B and A nodes, and both followers probed."""
     out = []
     probed = 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() in ("xfp", "xfn") and words[-1] == "fesk_ssf":
-            line = line.rstrip() + "_probe"
+            line = line.rstrip() + ("_probe" if probe else "")
             probed += 1
         if words and words[0].lower() == ".ends":
             out += [f"lheld_bp b_p vcmi {DC_PATH_HENRY}", f"lheld_bn b_n vcmi {DC_PATH_HENRY}",
@@ -232,14 +234,9 @@ def read_loop(path):
 
 
 def main():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise StabilityError("not run by signoff: " + ", ".join(missing) + " unset")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder, vdd, _ = environment()
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     probe_lines, gate = probe_copy(follower_subckt(netlist.read_text()))
     (folder / "fesk_ssf_probe.spice").write_text("\n".join(probe_lines) + "\n")
@@ -275,6 +272,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StabilityError, OSError, ValueError) as error:
+    except (StabilityError, BenchError, OSError, ValueError) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

@@ -108,6 +108,10 @@ Benches
   hold eight values, so a cut-off file could still give a margin, and the stress bench let
   a garbled waveform file fail without naming it. Both now fail with the file and line.
   The tests in ``tests/test_benches.py`` found both.
+- **Noise deck out of step.** The first noise deck copied the instances and wire loads of
+  fesk_core and fesk_analog to give the held nodes a DC path, so any change to those netlists
+  had to be made twice. The noise bench now writes its held-state copy from the netlists
+  themselves, as the stability bench does, and gives the same 230.4 uVrms at tt.
 - **Bench times.** ngspice's ``rusage`` prints on stderr, which signoff does not keep in a
   deck's log, and its ``shell`` and backquote commands cannot name ngspice's own process.
   The time of each run is therefore taken from its folder's file times, and signoff runs one

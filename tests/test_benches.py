@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import deck  # noqa: E402
+import noise  # noqa: E402
 import offset  # noqa: E402
 import stability  # noqa: E402
 import stress  # noqa: E402
@@ -680,3 +681,56 @@ def test_wakeup_faults_fail(tmp_path, monkeypatch, options, message):
     monkeypatch.setattr(wakeup, "run", fake_wakeup_run(**options))
     with pytest.raises(deck.BenchError, match=message):
         wakeup.main()
+
+
+# NOISE
+
+
+def fake_noise_run(log):
+    def run(folder, name, deck_text):
+        assert "noise v(outp,outn) vsp" in deck_text
+        assert "lheld_bp b_p vcmi" in (folder / "fesk_core.spice").read_text()
+        assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf\n" in (folder / "fesk_core.spice").read_text()
+        return log
+    return run
+
+
+def noise_folder(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "fesk_core.spice").write_text(CORE)
+    (root / "spice" / "fesk_analog.spice").write_text(ANALOG.replace(".include cells.spice\n", ""))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    signoff_environment(monkeypatch, folder)
+    (folder / "cells.spice").write_text(BOOTSTRAP + FOLLOWER)
+    monkeypatch.setattr(noise, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return folder
+
+
+def test_noise_adds_the_sampled_ktc(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, monkeypatch)
+    log = ("onoise_total = 2.000000e-04\n"
+           "onoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1.200000e-05\n"
+           "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 1.600000e-05\n")
+    monkeypatch.setattr(noise, "run", fake_noise_run(log))
+    assert noise.main() == 0
+    output = capsys.readouterr().out
+    sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 1e-12)
+    assert f"out_uvrms = {math.hypot(2e-4, sampled) * 1e6:.2f}" in output
+    assert "shift resistors 20.0 uVrms" in output
+    assert "estimate" in output
+
+
+@pytest.mark.parametrize("log, message", [
+    ("onoise_total = 2e-4\n", "0 values of onoise_total_r"),
+    ("onoise_total = 2e-4\nonoise_total_r.xdut.xcore.xfp.xrsh.rbody = 0\n"
+     "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 0\n", "show no noise"),
+    ("onoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1e-5\n", "0 values of onoise_total\\b"),
+])
+def test_noise_without_its_figures_fails(tmp_path, monkeypatch, log, message):
+    noise_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(noise, "run", fake_noise_run(log))
+    with pytest.raises(deck.BenchError, match=message):
+        noise.main()
