@@ -11,7 +11,7 @@ import os
 import re
 from pathlib import Path
 
-from deck import ROOT, BenchError, environment, finish, run
+from deck import ROOT, BenchError, environment, finish, held_controls, run
 from stability import analog_copy, core_copy
 
 BOLTZMANN = 1.380649e-23
@@ -21,7 +21,7 @@ SHIFT_RESISTORS = ("xdut.xcore.xfp.xrsh", "xdut.xcore.xfn.xrsh")
 
 
 def main():
-    folder, _, dvdd = environment()
+    folder, _, _ = environment()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
@@ -50,16 +50,7 @@ rsn sn inn 50
 * HELD STATE: PARK HOLDS S1 AND S2 OFF AND S3 ON, CODE 32
 vclk clk 0 0
 vpd pd 0 0
-vpark park 0 {dvdd}
-vswap swap 0 0
-vcmpen cmp_en 0 0
-vs2 s2_reset 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {dvdd}
+{held_controls(park=True)}
 
 xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss
 + fesk_analog

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from deck import held_controls
+
 ROOT = Path.cwd()
 SAMPLER_CELLS = ("fesk_bootstrap", "fesk_samplecap", "fesk_plate_switch")
 TOP_INSTANCE = "xdut"
@@ -194,16 +196,7 @@ rsn sn inn 50
 * CLOCK AND CONTROLS
 vclk clk 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
 vpd pd 0 pwl({toggle_points(dvdd, 0, pd_edges)})
-vpark park 0 0
-vswap swap 0 0
-vcmpen cmp_en 0 0
-vs2 s2_reset 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {{dvdd}}
+{held_controls()}
 
 xdut {" ".join(TOP_NODES)} fesk_analog
 cloadp outp 0 1p

@@ -102,6 +102,20 @@ def signoff_environment(monkeypatch, folder):
     monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
 
 
+def macro_folder(tmp_path, monkeypatch, module):
+    """A project root with the core and macro netlists, and a run folder with the cells."""
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "fesk_core.spice").write_text(CORE)
+    (root / "spice" / "fesk_analog.spice").write_text(ANALOG.replace(".include cells.spice\n", ""))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    signoff_environment(monkeypatch, folder)
+    (folder / "cells.spice").write_text(BOOTSTRAP + FOLLOWER)
+    monkeypatch.setattr(module, "ROOT", root)
+    return folder
+
+
 def write_pairs(path, time, *waves):
     columns = []
     for wave in waves:
@@ -443,15 +457,7 @@ def test_read_loop_faults_fail(tmp_path, body, message):
 
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_stability_reports_the_worst_case(tmp_path, monkeypatch, capsys, worst_first):
-    root = tmp_path / "root"
-    (root / "spice").mkdir(parents=True)
-    (root / "spice" / "fesk_core.spice").write_text(CORE)
-    (root / "spice" / "fesk_analog.spice").write_text(ANALOG.replace(".include cells.spice\n", ""))
-    folder = tmp_path / "run"
-    folder.mkdir()
-    signoff_environment(monkeypatch, folder)
-    (folder / "cells.spice").write_text(BOOTSTRAP + FOLLOWER)
-    monkeypatch.setattr(stability, "ROOT", root)
+    macro_folder(tmp_path, monkeypatch, stability)
 
     def fake_run(args, cwd, capture_output, text):
         deck_text = Path(args[-1]).read_text()
@@ -696,15 +702,7 @@ def fake_noise_run(log):
 
 
 def noise_folder(tmp_path, monkeypatch):
-    root = tmp_path / "root"
-    (root / "spice").mkdir(parents=True)
-    (root / "spice" / "fesk_core.spice").write_text(CORE)
-    (root / "spice" / "fesk_analog.spice").write_text(ANALOG.replace(".include cells.spice\n", ""))
-    folder = tmp_path / "run"
-    folder.mkdir()
-    signoff_environment(monkeypatch, folder)
-    (folder / "cells.spice").write_text(BOOTSTRAP + FOLLOWER)
-    monkeypatch.setattr(noise, "ROOT", root)
+    folder = macro_folder(tmp_path, monkeypatch, noise)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return folder
 
