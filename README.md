@@ -29,7 +29,7 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 ## Results
 
 Every figure below comes from the schematics (no cell is drawn yet), from the CI run of commit
-992b0bf (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
+6ea8dee (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
 row's corners and mismatch samples is given with the place where it occurred.
 
 | row | limit | worst | where | source |
@@ -56,10 +56,10 @@ The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand 
 `signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
 reset test and flow, the planted faults and the datasheet).
 
-That run took 1048 s of wall time on 8 cores, 1024 s of it in the spec check, and its benches
-took 7779 s in all (offset 5451 s over 41 runs, wakeup 936 s, sfdr 763 s, stress 285 s, function
-266 s). The whole macro simulates at about 90 s of CPU per simulated microsecond on an idle core
-(function at tt alone) and 110 to 200 s per microsecond with every core busy in CI. `make test`
+That run took 1242 s of wall time on 8 cores, 1220 s of it in the spec check, and its benches
+took 9433 s in all (offset 6859 s over 41 runs, wakeup 1002 s, sfdr 890 s, stress 328 s, function
+270 s). The whole macro simulates at about 90 s of CPU per simulated microsecond on an idle core
+(function at tt alone) and 120 to 230 s per microsecond with every core busy in CI. `make test`
 prints the time of every bench.
 
 ## Use
