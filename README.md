@@ -58,8 +58,9 @@ reset test and flow, the planted faults and the datasheet).
 
 That run took 1242 s of wall time on 8 cores, 1220 s of it in the spec check, and its benches
 took 9433 s in all (offset 6859 s over 41 runs, wakeup 1002 s, sfdr 890 s, stress 328 s, function
-270 s). The whole macro simulates at about 90 s of CPU per simulated microsecond on an idle core
-(function at tt alone) and 120 to 230 s per microsecond with every core busy in CI. `make test`
+270 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
+(`signoff sim signoff/fesk.toml function --corner tt` alone at the same commit: 46 s of CPU for
+0.44 us) and 120 to 230 s per microsecond with every core busy in CI. `make test`
 prints the time of every bench.
 
 ## Use
