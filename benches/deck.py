@@ -39,7 +39,7 @@ def environment():
     return folder, vdd, float(os.environ.get("SIGNOFF_DVDD", vdd))
 
 
-def macro_deck(title, sources, analysis, control, extra=""):
+def macro_deck(title, sources, control):
     """A deck around the whole macro with 1 pF on each output."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -59,9 +59,8 @@ xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset 
 + fesk_analog
 cloadp outp 0 1p
 cloadn outn 0 1p
-{extra}
+
 .options interp
-{analysis}
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
 tran 50p {STOP}
 wrdata difference.txt v(outp)-v(outn)
 wrdata controls.txt {" ".join(f"v({name})" for name in CONTROLS)}"""
-    run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, "", control))
+    run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, control))
 
     time, levels = read_wrdata(folder / "controls.txt", columns=2 * len(CONTROLS))
     levels = dict(zip(CONTROLS, levels))
@@ -89,7 +89,7 @@ vs2 s2_reset 0 0
             steps.append(f"alterparam code={code}\nreset")
         steps.append(f"tran 50p {stop}\nwrdata code{code}.txt v(outp)-v(outn)")
     control = "save v(outp) v(outn)\n" + "\n".join(steps)
-    run(folder, "codes", macro_deck("Fesk offset: static trim codes", sources, "", control))
+    run(folder, "codes", macro_deck("Fesk offset: static trim codes", sources, control))
 
     return {code: held_samples(folder, f"code{code}.txt", settle, count)[1].mean() for code in codes}
 

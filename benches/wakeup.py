@@ -35,7 +35,7 @@ ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
 tran 50p {STOP}
 wrdata difference.txt v(outp)-v(outn)
 wrdata ready.txt v(ready)"""
-    run(folder, "wakeup", macro_deck("Fesk wakeup: power-down release with calibration", sources, "", control))
+    run(folder, "wakeup", macro_deck("Fesk wakeup: power-down release with calibration", sources, control))
 
     count = int(STOP // PERIOD) - 1
     instants, held = held_samples(folder, "difference.txt", 0.0, count)
