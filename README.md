@@ -29,7 +29,7 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 ## Results
 
 Every figure below comes from the schematics (no cell is drawn yet), from the CI run of commit
-6ea8dee (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
+8780b5b (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
 row's corners and mismatch samples is given with the place where it occurred.
 
 | row | limit | worst | where | source |
@@ -56,12 +56,12 @@ The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand 
 `signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
 reset test and flow, the planted faults and the datasheet).
 
-That run took 1242 s of wall time on 8 cores, 1220 s of it in the spec check, and its benches
-took 9433 s in all (offset 6859 s over 41 runs, wakeup 1002 s, sfdr 890 s, stress 328 s, function
-270 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
-(`signoff sim signoff/fesk.toml function --corner tt` alone at the same commit: 46 s of CPU for
-0.44 us) and 120 to 230 s per microsecond with every core busy in CI. `make test`
-prints the time of every bench.
+That run took 1291 s of wall time on 8 cores, 1265 s of it in the spec check, and its benches
+took 9726 s in all (offset 6757 s over 41 runs, wakeup 1374 s, sfdr 812 s, stress 442 s, function
+237 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
+(`signoff sim signoff/fesk.toml function --corner tt` alone at commit 6ea8dee, whose circuits and
+benches are the same: 46 s of CPU for 0.44 us) and 110 to 300 s per microsecond with every core
+busy in CI. `make test` prints the time of every bench.
 
 ## Use
 
