@@ -7,9 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from deck import BenchError, environment
+from deck import ROOT, BenchError, environment
 
-ROOT = Path.cwd()
 CODES = (0, 63)
 LOADS = (0.2e-12, 1e-12)
 MODES = ("differential", "common-mode")

@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import held_controls
+from deck import ROOT, held_controls
 
-ROOT = Path.cwd()
 SAMPLER_CELLS = ("fesk_bootstrap", "fesk_samplecap", "fesk_plate_switch")
 TOP_INSTANCE = "xdut"
 TOP_NODES = ("inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss").split()
