@@ -29,8 +29,9 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 ## Results
 
 Every figure below comes from the schematics (no cell is drawn yet), from the CI run of commit
-8780b5b (`.ci/run` in a fresh clone, 2026-12-19). The worst value over the
-row's corners and mismatch samples is given with the place where it occurred.
+408049d (`.ci/run` in a fresh clone, 2026-12-20), which gave the same figures as the run of
+8780b5b. The worst value over the row's corners and mismatch samples is given with the place
+where it occurred.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
@@ -56,12 +57,12 @@ The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand 
 `signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
 reset test and flow, the planted faults and the datasheet).
 
-That run took 1291 s of wall time on 8 cores, 1265 s of it in the spec check, and its benches
-took 9726 s in all (offset 6757 s over 41 runs, wakeup 1374 s, sfdr 812 s, stress 442 s, function
-237 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
+That run took 1511 s of wall time on 8 cores, 1486 s of it in the spec check, and its benches
+took 11496 s in all (offset 8343 s over 41 runs, wakeup 1298 s, sfdr 1031 s, stress 397 s, function
+324 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
 (`signoff sim signoff/fesk.toml function --corner tt` alone at commit 6ea8dee, whose circuits and
-benches are the same: 46 s of CPU for 0.44 us) and 110 to 300 s per microsecond with every core
-busy in CI. `make test` prints the time of every bench.
+benches are the same: 46 s of CPU for 0.44 us) and 147 to 274 s per microsecond with every core
+busy in that CI run. `make test` prints the time of every bench.
 
 ## Use
 
