@@ -3,11 +3,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from deck import ROOT, BenchError, environment
+from deck import ROOT, BenchError, environment, run
 
 CODES = (0, 63)
 LOADS = (0.2e-12, 1e-12)
@@ -245,12 +244,7 @@ def main():
         analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist.read_text()))
 
     text, cases = deck(header, netlist, folder / "fesk_analog.spice", vdd, folder, gate)
-    deck_path = folder / "stability.sp"
-    deck_path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    (folder / "stability.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise StabilityError(f"ngspice exited with {run.returncode}, see stability.log")
+    run(folder, "stability", text)
 
     worst = None
     by_mode = {}

@@ -3,13 +3,12 @@
 import itertools
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from deck import ROOT, held_controls
+from deck import ROOT, BenchError, environment, held_controls, run
 
 SAMPLER_CELLS = ("fesk_bootstrap", "fesk_samplecap", "fesk_plate_switch")
 TOP_INSTANCE = "xdut"
@@ -331,13 +330,9 @@ def track_start_stress(devices, time, waves, vdd):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise StressError(f"{name} is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder, vdd, dvdd = environment()
+    folder = folder.resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", vdd))
 
     lines = logical_lines(netlist) + logical_lines(ROOT / "spice" / "fesk_analog.spice")
     devices, cells = sampler_devices(read_subcircuits(lines))
@@ -348,13 +343,8 @@ def main():
     data = folder / "stress.dat"
     if data.exists():
         data.unlink()
-    deck_path = folder / "stress.sp"
-    deck_path.write_text(deck(header, netlist, nodes, data, dvdd))
-    # ngspice drops model check files into its working folder, so it runs in the bench's own.
-    run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True, cwd=folder)
-    (folder / "stress.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small", run.stdout + run.stderr):
-        raise StressError(f"ngspice failed (exit {run.returncode}), see {folder / 'stress.log'}")
+    # ngspice drops model check files into its working folder, and run() starts it in the bench's own.
+    run(folder, "stress", deck(header, netlist, nodes, data, dvdd))
 
     time, waves = read_waveforms(data)
     ranking = worst_pairs(devices, time, waves)
@@ -384,6 +374,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StressError as error:
+    except (StressError, BenchError) as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

@@ -459,8 +459,8 @@ def test_read_loop_faults_fail(tmp_path, body, message):
 def test_stability_reports_the_worst_case(tmp_path, monkeypatch, capsys, worst_first):
     macro_folder(tmp_path, monkeypatch, stability)
 
-    def fake_run(args, cwd, capture_output, text):
-        deck_text = Path(args[-1]).read_text()
+    def fake_run(args, cwd, stdout, stderr):
+        deck_text = (Path(cwd) / args[-1]).read_text()
         results = [line.split()[1] for line in deck_text.splitlines() if line.startswith("wrdata ")]
         assert len(results) == 8
         worst, runner_up = (results[0], results[-1]) if worst_first else (results[-1], results[0])
@@ -474,9 +474,9 @@ def test_stability_reports_the_worst_case(tmp_path, monkeypatch, capsys, worst_f
             Path(result).write_text("".join(
                 f" {p[0]:.10e} {p[1]:.10e} {p[0]:.10e} {p[2]:.10e} {n[0]:.10e} {n[1]:.10e} {n[0]:.10e} {n[2]:.10e}\n"
                 for p, n in zip(p_rows, n_rows)))
-        return SimpleNamespace(returncode=0, stdout="", stderr="")
+        return SimpleNamespace(returncode=0)
 
-    monkeypatch.setattr(stability.subprocess, "run", fake_run)
+    monkeypatch.setattr(deck.subprocess, "run", fake_run)
     stability.main()
     output = capsys.readouterr().out
     assert "phase_margin_deg = 41.50" in output
