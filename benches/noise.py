@@ -48,7 +48,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 * HELD STATE: PARK HOLDS S1 AND S2 OFF AND S3 ON, CODE 32
-vclk clk 0 0
+vclk clksrc 0 0
+rclk clksrc clk 50
 vpd pd 0 0
 {held_controls(park=True)}
 

@@ -13,7 +13,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 * CLOCK RUNNING, POWER-DOWN ASSERTED
-vclk clk 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
 vpd pd 0 {dvdd}
 vpark park 0 0
 vswap swap 0 0

@@ -16,7 +16,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 * CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
-vclk clk 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
 
 * CONTROLS: NORMAL TRACK AND HOLD AT THE RESET CODE 32
 vpd pd 0 0

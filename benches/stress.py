@@ -192,7 +192,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 * CLOCK AND CONTROLS
-vclk clk 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
 vpd pd 0 pwl({toggle_points(dvdd, 0, pd_edges)})
 {held_controls()}
 

@@ -23,7 +23,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 * CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
-vclk clk 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
+vclk clksrc 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
 
 * POWER-DOWN RELEASE, BENCH BIAS GATED WITH IT
 vpd pd 0 pwl(0 {{dvdd}} {RELEASE} {{dvdd}} {RELEASE + 100e-12} 0)
