@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Offset bench: untrimmed and trimmed offset through a calibration run, and the trim step."""
 
+import os
+
 import numpy as np
 
 from deck import (HELD_AT, LSB, PERIOD, BenchError, calibration_logic, code_of, environment, finish,
@@ -98,18 +100,25 @@ vs2 s2_reset 0 0
 def main():
     folder, _, dvdd = environment()
     result = calibration_run(folder, dvdd)
-    held = static_code_runs(folder, [0, 63])
-    step = (held[0] - held[63]) / 63
 
     print(f"untrimmed_mv = {abs(result['untrimmed']) * 1e3:.4f}")
     print(f"trimmed_mv = {abs(result['trimmed']) * 1e3:.4f}")
-    print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"code = {result['code']}")
     print(f"sat = {result['sat']}")
     print(f"ready_ns = {result['ready'] * 1e9:.1f}")
     print(f"signed offsets: untrimmed {result['untrimmed'] * 1e3:+.3f} mV, "
           f"trimmed {result['trimmed'] * 1e3:+.3f} mV (spread {result['trimmed_spread'] * 1e3:.3f} mV), "
-          f"V(0) - V(63) {(held[0] - held[63]) * 1e3:+.3f} mV, one LSB {LSB * 1e3:.2f} mV")
+          f"one LSB {LSB * 1e3:.2f} mV")
+
+    # The trim step is judged on the nominal run alone, so mismatch samples leave out the two
+    # static code runs, about a quarter of the bench's time.
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"trim step not measured: mismatch sample {os.environ['SIGNOFF_SEED']}")
+        return 0
+    held = static_code_runs(folder, [0, 63])
+    step = (held[0] - held[63]) / 63
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"V(0) - V(63) = {(held[0] - held[63]) * 1e3:+.3f} mV")
     return 0
 
 

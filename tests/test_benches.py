@@ -100,6 +100,7 @@ def signoff_environment(monkeypatch, folder):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
 
 
 def macro_folder(tmp_path, monkeypatch, module):
@@ -624,9 +625,22 @@ def test_offset_bench_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(offset, "run", fake_offset_run())
     assert offset.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:6] == ["untrimmed_mv = 2.1500", "trimmed_mv = 0.2650", "trim_step_mv = 0.7500",
-                         f"code = {FINAL_CODE}", "sat = 0", "ready_ns = 720.1"]
-    assert "untrimmed +2.150 mV, trimmed -0.265 mV (spread 0.070 mV), V(0) - V(63) +47.250 mV" in lines[6]
+    assert lines[:5] == ["untrimmed_mv = 2.1500", "trimmed_mv = 0.2650", f"code = {FINAL_CODE}", "sat = 0",
+                         "ready_ns = 720.1"]
+    assert "untrimmed +2.150 mV, trimmed -0.265 mV (spread 0.070 mV)" in lines[5]
+    assert lines[6:] == ["trim_step_mv = 0.7500", "V(0) - V(63) = +47.250 mV"]
+
+
+def test_offset_mismatch_sample_leaves_out_the_trim_step(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setattr(offset, "calibration_logic", lambda: "")
+    monkeypatch.setattr(offset, "run", fake_offset_run())
+    assert offset.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["untrimmed_mv = 2.1500", "trimmed_mv = 0.2650"]
+    assert lines[-1] == "trim step not measured: mismatch sample 3"
+    assert not any(line.startswith("trim_step_mv") for line in lines)
 
 
 @pytest.mark.parametrize("options, message", [
