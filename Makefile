@@ -46,3 +46,14 @@ test: all
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/fesk.toml $$bench --corner tt || exit 1; done
+
+# CROSSED CORNERS
+# Outside CI: the table is written whatever the verdict, and the target fails when a crossing does.
+.PHONY: crossed
+crossed: all
+	@mkdir -p build
+	signoff run sweeps/crossed.toml > build/crossed.log 2>&1; status=$$?; \
+	python3 sweeps/crossed_table.py sweeps/crossed.toml build/signoff/crossed/spec/values.csv \
+	    --run "\`\`make crossed\`\` at commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
+	    --output doc/crossed_corners.rst || exit 1; \
+	tail -n 3 build/crossed.log; exit $$status
