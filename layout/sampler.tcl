@@ -1,0 +1,668 @@
+# Paths are relative to the project root, where Magic must be started.
+file mkdir build/layout
+cd build/layout
+
+# Magic reads a cell from disk when it exists, so old copies would be drawn over.
+foreach old [glob -nocomplain *.mag] { file delete $old }
+snap internal
+array set pin {}
+set side 1
+
+# HELPERS
+# rectangles of a saved cell by layer, in um
+proc rects {file} {
+    set result [dict create]
+    set layer ""
+    set handle [open $file r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend result $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set result fixed [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+    }
+    close $handle
+    return $result
+}
+
+proc fmt {v} { return [format %.3fum $v] }
+
+# Paint in the frame of the current side: x is mirrored on the p side.
+proc srect {layer x1 y1 x2 y2} {
+    global side
+    set a [expr {$side*$x1}]
+    set b [expr {$side*$x2}]
+    if {$a > $b} { lassign [list $a $b] b a }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box values [fmt $a] [fmt $y1] [fmt $b] [fmt $y2]
+    paint $layer
+}
+
+proc spad {layer x y w h} {
+    srect $layer [expr {$x-$w/2.}] [expr {$y-$h/2.}] [expr {$x+$w/2.}] [expr {$y+$h/2.}]
+}
+
+# Wire of width w between two points, horizontal or vertical.
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w/2.}]
+    if {$x1 == $x2} {
+        srect $layer [expr {$x1-$h}] [expr {min($y1,$y2)-$h}] [expr {$x1+$h}] [expr {max($y1,$y2)+$h}]
+    } else {
+        srect $layer [expr {min($x1,$x2)-$h}] [expr {$y1-$h}] [expr {max($x1,$x2)+$h}] [expr {$y1+$h}]
+    }
+}
+
+# Via stack between two metal levels (1 = metal1 ... 5 = metal5, 0 = local interconnect).
+proc stack {x y from to} {
+    set metal {li m1 m2 m3 m4 m5}
+    set pads {0.29 0.32 0.40 0.50 0.50 1.60}
+    set cut {mcon via1 via2 via3 via4}
+    set cutsize {0.17 0.26 0.28 0.32 1.18}
+    for {set level $from} {$level <= $to} {incr level} {
+        set size [lindex $pads $level]
+        if {$to == 5 && $level == 4} { set size 1.6 }
+        spad [lindex $metal $level] $x $y $size $size
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set size [lindex $cutsize $level]
+        spad [lindex $cut $level] $x $y $size $size
+    }
+}
+
+proc label_at {name layer x y} {
+    global side
+    box values [fmt [expr {$side*$x}]] [fmt $y] [fmt [expr {$side*$x}]] [fmt $y]
+    label $name c $layer
+}
+
+# DEVICE CELLS
+# Each device is drawn once by the kit's generator into its own cell, and a second cell holds
+# its mirror image for the p side, so S1p and S1n are true mirror copies.
+proc device {name kind params} {
+    global pin
+    set cell fesk_sampler_$name
+    load $cell
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+    save $cell.mag
+    set pin($name) [rects $cell.mag]
+    lassign [dict get $pin($name) fixed] x1 y1 x2 y2
+
+    load ${cell}_mirror
+    box values [expr {round($x1/0.005)}] [expr {round($y1/0.005)}] [expr {round($x1/0.005)}] [expr {round($y1/0.005)}]
+    getcell $cell
+    sideways
+    select clear
+    property FIXED_BBOX "[expr {round(-$x2/0.005)}] [expr {round($y1/0.005)}] [expr {round(-$x1/0.005)}] [expr {round($y2/0.005)}]"
+    save ${cell}_mirror.mag
+    load fesk_sampler
+}
+
+# Place a device with its origin at (x, y) of the current side frame.
+proc place {name x y} {
+    global pin side
+    lassign [dict get $pin($name) fixed] x1 y1 x2 y2
+    if {$side > 0} {
+        set cell fesk_sampler_$name
+        set left [expr {$x + $x1}]
+    } else {
+        set cell fesk_sampler_${name}_mirror
+        set left [expr {-$x - $x2}]
+    }
+    box values [fmt $left] [fmt [expr {$y + $y1}]] [fmt $left] [fmt [expr {$y + $y1}]]
+    getcell $cell
+}
+
+proc bbox {name layer} {
+    global pin
+    set all [dict get $pin($name) $layer]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $all {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# MOS HOOKUP
+# Even diffusion strips form net E (bar at +w/4), odd strips net O (bar at -w/4), both on metal2.
+# E is reached at the left end of its bar, O at the right end, the gate on its top or bottom bar,
+# all lifted to metal3. The well tap joins E unless tie is "apart".
+proc mos {name x y {gateside top} {tie E}} {
+    global pin
+    place $name $x $y
+    set p $pin($name)
+    set diffc [expr {[dict exists $p ndiffc] ? "ndiffc" : "pdiffc"}]
+    set tapc [expr {[dict exists $p psubdiffcont] ? "psubdiffcont" : "nsubdiffcont"}]
+    set strips [lsort -real -index 0 [dict get $p $diffc]]
+    set xs {}
+    foreach r $strips { lappend xs [expr {([lindex $r 0]+[lindex $r 2])/2.}] }
+    set hh [lindex [lindex $strips 0] 3]
+    set yE [expr {$y + $hh/2.}]
+    set yO [expr {$y - $hh/2.}]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+
+    # strips to bars
+    set i 0
+    set even {}
+    set odd {}
+    foreach sx $xs {
+        set ax [expr {$x + $sx}]
+        set yy [expr {$i % 2 == 0 ? $yE : $yO}]
+        # On a short finger the two bars would nearly touch, so the vias step outward on metal1.
+        if {$hh < 0.5} {
+            set vx [expr {$ax + ($i % 2 == 0 ? -0.55 : 0.55)}]
+            wire m1 0.29 $ax $yy $vx $yy
+            set ax $vx
+        }
+        if {$i % 2 == 0} { lappend even $ax } else { lappend odd $ax }
+        spad m1 $ax $yy 0.29 0.35
+        spad via1 $ax $yy 0.26 0.26
+        incr i
+    }
+    set eleft [expr {$x + $first - 0.9}]
+    set oright [expr {$x + $last + 0.9}]
+    wire m2 0.3 [expr {$eleft - 0.2}] $yE [expr {[lindex $even end] + 0.01}] $yE
+    wire m2 0.3 [expr {[lindex $odd 0] - 0.01}] $yO [expr {$oright + 0.2}] $yO
+    stack $eleft $yE 2 3
+    stack $oright $yO 2 3
+
+    # gate bars; alternating contacts also need the riser on the right
+    set tops {}
+    set bottoms {}
+    foreach r [dict get $p polycont] {
+        lassign $r a b c d
+        if {$b > 0} { lappend tops [list [expr {($a+$c)/2.}] [expr {($b+$d)/2.}]] } else { lappend bottoms [list [expr {($a+$c)/2.}] [expr {($b+$d)/2.}]] }
+    }
+    set gx1 1e9; set gx2 -1e9
+    foreach c [concat $tops $bottoms] { set gx1 [expr {min($gx1,[lindex $c 0])}]; set gx2 [expr {max($gx2,[lindex $c 0])}] }
+    set riser [expr {$last + 0.46}]
+    set ytop [expr {$y + [lindex [lindex $tops 0] 1]}]
+    set ybot [expr {$y + [lindex [lindex $bottoms 0] 1]}]
+    set alternate [expr {[llength $tops] != [llength $bottoms] || [llength $tops] < [llength $xs] - 1}]
+    srect m1 [expr {$x+$gx1-0.145}] [expr {$ytop-0.115}] [expr {$x+$gx2+0.145}] [expr {$ytop+0.2}]
+    srect m1 [expr {$x+$gx1-0.145}] [expr {$ybot-0.2}] [expr {$x+$gx2+0.145}] [expr {$ybot+0.115}]
+    if {$alternate} {
+        srect m1 [expr {$x+$gx1-0.145}] [expr {$ytop-0.115}] [expr {$x+$riser+0.15}] [expr {$ytop+0.115}]
+        srect m1 [expr {$x+$gx1-0.145}] [expr {$ybot-0.115}] [expr {$x+$riser+0.15}] [expr {$ybot+0.115}]
+        srect m1 [expr {$x+$riser-0.15}] [expr {$ybot-0.115}] [expr {$x+$riser+0.15}] [expr {$ytop+0.115}]
+    }
+    set gy [expr {$gateside eq "top" ? $ytop + 0.2 : $ybot - 0.2}]
+    set gx [expr {$x + ($gx1+$gx2)/2.}]
+    spad m1 $gx $gy 0.32 0.32
+    stack $gx $gy 1 3
+
+    # well tap on the left side of the guard ring
+    set ring [lindex [lsort -real -index 0 [dict get $p $tapc]] 0]
+    set rx [expr {$x + ([lindex $ring 0]+[lindex $ring 2])/2.}]
+    if {$tie eq "E"} {
+        spad mcon $rx $yE 0.17 0.17
+        spad m1 $rx $yE 0.29 0.35
+        spad via1 $rx $yE 0.26 0.26
+        set tap [list $eleft $yE]
+    } else {
+        spad mcon $rx $yO 0.17 0.17
+        spad m1 $rx $yO 0.29 0.35
+        spad via1 $rx $yO 0.26 0.26
+        set tx [expr {$x + $first - 1.8}]
+        wire m2 0.35 $rx $yO $tx $yO
+        stack $tx $yO 2 3
+        set tap [list $tx $yO]
+    }
+    return [dict create E [list $eleft $yE] O [list $oright $yO] G [list $gx $gy] T $tap]
+}
+
+# deep n-well with the kit's n-well ring and ring tap
+proc isolate {x1 y1 x2 y2} {
+    global side
+    set a [expr {min($side*$x1,$side*$x2)}]
+    set b [expr {max($side*$x1,$side*$x2)}]
+    box values [fmt $a] [fmt $y1] [fmt $b] [fmt $y2]
+    sky130::deep_nwell_draw
+}
+
+# metal3 riser from a point to a metal4 track
+proc drop {point ytrack} {
+    lassign $point x y
+    wire m3 0.4 $x $y $x $ytrack
+    stack $x $ytrack 3 4
+}
+
+load fesk_sampler
+
+# DEVICES
+# Generator widths are per finger: W/nf of the schematic.
+device ms1 sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
+device mdm sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
+device min sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
+device mck sky130_fd_pr__nfet_01v8 {w 0.6 l 0.15 nf 1}
+device mch sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}
+device mbp sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1}
+device mdc sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
+device mds sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
+device mtg sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.35 nf 2}
+device mcp sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1}
+device mrc sky130_fd_pr__pfet_01v8 {w 10 l 0.15 nf 1}
+device mcu sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1}
+device rdm sky130_fd_pr__res_high_po_0p35 {w 0.35 l 2}
+device cb sky130_fd_pr__cap_mim_m3_1 {w 14 l 14}
+device cbot sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
+device unit sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
+device s2 sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4}
+device s3n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 2}
+device s3p sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 4}
+
+# FLOORPLAN
+# The cell spans x = -130.4 to 130.4 and y = -55.25 to 40. Top edge, for the followers above:
+# b_p at x = -45.5 and b_n at x = 45.5 on metal5 (2 um wide, ending at y = 40), the avss rail
+# on metal4 at y = 39.2 to 40.0 and the avdd rail on metal4 at y = 37.8 to 38.6, both across
+# the cell width.
+set top_edge 40.0
+set avdd_y 38.2
+set avss_y 39.6
+set atrunk 43.5
+set phi1_y -52.0
+set phi1b_y -53.5
+set bottom_edge -55.0
+set array_pitch_x 14.2
+set array_pitch_y 13.0
+
+# SAMPLING CAPACITOR ARRAY
+# 6 x 4 units, the outer ring dummies. Rows 1 and 2 hold p n n p over n p p n, so each side's
+# centroid is the array centre and the n units are the p units turned through 180 degrees.
+set pattern {{d d d d d d} {d p n n p d} {d n p p n d} {d d d d d d}}
+set side 1
+lassign [bbox unit mimcap] capx1 capy1 capx2 capy2
+set capcx [expr {($capx1+$capx2)/2.}]
+lassign [bbox unit metal3] m3x1 m3y1 m3x2 m3y2
+set strip {1e9 1e9 -1e9 -1e9}
+foreach r [dict get $pin(unit) metal4] {
+    if {[lindex $r 0] > $capx2} {
+        lassign $strip a b c d
+        set strip [list [expr {min($a,[lindex $r 0])}] [expr {min($b,[lindex $r 1])}] [expr {max($c,[lindex $r 2])}] [expr {max($d,[lindex $r 3])}]]
+    }
+}
+lassign $strip sx1 sy1 sx2 sy2
+set ring_y [expr {1.5*$array_pitch_y + $sy2 + 1.0}]
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 6} {incr col} {
+        set ux [expr {($col-2.5)*$array_pitch_x}]
+        set uy [expr {(1.5-$row)*$array_pitch_y}]
+        place unit $ux $uy
+        if {[lindex [lindex $pattern $row] $col] ne "d"} continue
+
+        # Dummy: the top plate can only leave through via4, so it is strapped on metal5 to the
+        # bottom plate's metal4 strip, widened into the gap for the via.
+        srect m4 [expr {$ux+$sx1}] [expr {$uy+$sy1}] [expr {$ux+$sx1+1.3}] [expr {$uy+$sy2}]
+        stack [expr {$ux+$capcx}] $uy 4 5
+        stack [expr {$ux+$sx1+0.65}] $uy 4 5
+        wire m5 1.6 [expr {$ux+$capcx}] $uy [expr {$ux+$sx1+0.65}] $uy
+
+        # avss ring on metal4 through the strips of the outer columns and rows
+        if {$row == 0} { srect m4 [expr {$ux+$sx1}] [expr {$uy+$sy2-0.1}] [expr {$ux+$sx1+1.3}] $ring_y }
+        if {$row == 3} { srect m4 [expr {$ux+$sx1}] [expr {-$ring_y}] [expr {$ux+$sx1+1.3}] [expr {$uy+$sy1+0.1}] }
+    }
+}
+foreach col {0 5} {
+    set ux [expr {($col-2.5)*$array_pitch_x}]
+    srect m4 [expr {$ux+$sx1}] [expr {-$ring_y}] [expr {$ux+$sx1+1.3}] $ring_y
+}
+set ring_left [expr {-2.5*$array_pitch_x+$sx1}]
+set ring_right [expr {2.5*$array_pitch_x+$sx1+1.3}]
+srect m4 $ring_left [expr {$ring_y-0.8}] $ring_right $ring_y
+srect m4 $ring_left [expr {-$ring_y}] $ring_right [expr {-$ring_y+0.8}]
+# The riser to the avss rail is metal3 to cross the avdd rail, and starts 1.34 um clear of
+# the capacitors (Magic's capm.11).
+wire m4 1.0 0.0 $ring_y 0.0 [expr {$ring_y+1.2}]
+stack 0.0 [expr {$ring_y+1.2}] 3 4
+wire m3 0.5 0.0 [expr {$ring_y+1.2}] 0.0 $avss_y
+stack 0.0 $avss_y 3 4
+
+# B straps on metal5 over rows 1 and 2; each side's straps are the other's turned through
+# 180 degrees, and both trunks are mirror images with equal length.
+set btrunk 45.5
+set bstrap {p 1 10.0 {1 4} n 1 3.0 {2 3} p 2 -3.0 {2 3} n 2 -10.0 {1 4}}
+set trunk_bottom -34.0
+foreach {net row yy cols} $bstrap {
+    set sign [expr {$net eq "p" ? -1 : 1}]
+    set reach 0
+    foreach col $cols {
+        set ux [expr {($col-2.5)*$array_pitch_x}]
+        stack [expr {$ux+$capcx}] $yy 4 5
+        set reach [expr {max($reach, abs($ux+$capcx) + 0.8)}]
+    }
+    wire m5 1.6 [expr {$sign*$btrunk}] $yy [expr {-$sign*$reach}] $yy
+}
+foreach sign {-1 1} {
+    wire m5 2.0 [expr {$sign*$btrunk}] $trunk_bottom [expr {$sign*$btrunk}] [expr {$top_edge-1.0}]
+    srect m5 [expr {$sign*$btrunk-1.0}] [expr {$top_edge-1.0}] [expr {$sign*$btrunk+1.0}] $top_edge
+}
+label_at b_p metal5 -$btrunk [expr {$top_edge-0.5}]
+label_at b_n metal5 $btrunk [expr {$top_edge-0.5}]
+
+# A straps on metal2 under rows 1 and 2, through via2 at the right margin of each bottom plate
+set astrap {p 1 8.5 {1 4} n 1 4.5 {2 3} p 2 -4.5 {2 3} n 2 -8.5 {1 4}}
+set amargin [expr {($capx2+$m3x2)/2.}]
+foreach {net row yy cols} $astrap {
+    set sign [expr {$net eq "p" ? -1 : 1}]
+    set far [expr {$sign*100}]
+    foreach col $cols {
+        set ux [expr {($col-2.5)*$array_pitch_x}]
+        stack [expr {$ux+$amargin}] $yy 2 3
+        set far [expr {$sign < 0 ? max($far, $ux+$amargin) : min($far, $ux+$amargin)}]
+    }
+    wire m2 0.5 [expr {$sign*$atrunk}] $yy $far $yy
+}
+
+# PLATE SWITCHES
+# S2p and S2n mirrored about the axis, S3 on the axis below them.
+set sw_y -38.0
+set bh_y -31.0
+set side -1
+set s2p [mos s2 8.0 $sw_y bottom apart]
+set side 1
+set s2n [mos s2 8.0 $sw_y bottom apart]
+foreach sw [list $s2p $s2n] sign {-1 1} {
+    set side $sign
+    # drain to B through metal5
+    lassign [dict get $sw O] ox oy
+    wire m3 0.4 $ox $oy $ox $bh_y
+    stack $ox $bh_y 3 5
+    wire m5 1.6 $ox $bh_y $btrunk $bh_y
+    # source to vcmi, gate to phi2, tap to avss
+    lassign [dict get $sw E] ex ey
+    wire m3 0.4 $ex $ey $ex -44.0
+    stack $ex -44.0 3 4
+    lassign [dict get $sw G] gx gy
+    wire m3 0.4 $gx $gy $gx -45.5
+    stack $gx -45.5 3 4
+    lassign [dict get $sw T] tx ty
+    wire m3 0.4 $tx $ty $tx -47.0
+    stack $tx -47.0 3 4
+}
+set side 1
+wire m4 0.5 -20.0 -44.0 20.0 -44.0
+wire m4 0.5 -20.0 -45.5 20.0 -45.5
+
+# S3 on the axis, with A_p from the left and A_n from the right on metal4
+set s3n [mos s3n 0.0 -38.5 bottom apart]
+set s3p [mos s3p 0.0 -30.5 top apart]
+drop [dict get $s3n E] -35.0
+drop [dict get $s3p E] -35.0
+drop [dict get $s3n O] -35.0
+drop [dict get $s3p O] -35.0
+wire m4 0.5 -$atrunk -35.0 [lindex [dict get $s3n E] 0] -35.0
+wire m4 0.5 $atrunk -35.0 [lindex [dict get $s3n O] 0] -35.0
+drop [dict get $s3n G] -50.0
+wire m4 0.5 -3.0 -50.0 3.0 -50.0
+drop [dict get $s3n T] -47.0
+lassign [dict get $s3p G] gx gy
+wire m3 0.4 $gx $gy $gx -27.0
+stack $gx -27.0 3 4
+wire m4 0.5 $gx -27.0 3.2 -27.0
+stack 3.2 -27.0 3 4
+wire m3 0.4 3.2 -27.0 3.2 $bottom_edge
+lassign [dict get $s3p T] tx ty
+wire m3 0.4 $tx $ty $tx -48.5
+stack $tx -48.5 3 4
+
+# A trunks on metal2, down to the S3 line
+foreach sign {-1 1} {
+    set side $sign
+    wire m2 0.6 $atrunk 8.5 $atrunk -35.0
+    stack $atrunk -35.0 2 4
+    set side 1
+}
+
+# BOTTOM LINES
+wire m4 0.5 -130.0 -47.0 130.0 -47.0
+wire m4 0.5 -130.0 -48.5 130.0 -48.5
+wire m4 0.5 -130.0 $phi1_y 130.0 $phi1_y
+wire m4 0.5 -130.0 $phi1b_y 130.0 $phi1b_y
+set side 1
+label_at vcmi metal4 0.0 -44.0
+label_at phi2 metal4 0.0 -45.5
+label_at phi3 metal4 -2.0 -50.0
+label_at phi3b metal3 3.2 [expr {$bottom_edge+0.2}]
+label_at phi1 metal4 0.0 $phi1_y
+label_at phi1b metal4 0.0 $phi1b_y
+label_at a_p metal2 -$atrunk 0.0
+label_at a_n metal2 $atrunk 0.0
+
+# TOP RAILS
+wire m4 0.8 -130.0 $avdd_y 130.0 $avdd_y
+wire m4 0.8 -130.0 $avss_y 130.0 $avss_y
+label_at avdd metal4 10.0 $avdd_y
+label_at avss metal4 10.0 $avss_y
+foreach sign {-1 1} {
+    set side $sign
+    wire m3 0.5 129.0 $avdd_y 129.0 -48.5
+    stack 129.0 $avdd_y 3 4
+    stack 129.0 -48.5 3 4
+    wire m3 0.5 127.5 $avss_y 127.5 -47.0
+    stack 127.5 $avss_y 3 4
+    stack 127.5 -47.0 3 4
+}
+
+# BOOTSTRAPPED SWITCHES
+# Drawn in the n-side frame (x outward from the axis) and mirrored for the p side. NMOS sit in
+# a row below a channel of metal4 tracks, PMOS and the boost capacitors above it, so the boosted
+# nets (gate, top) stay outside the B trunks and never come near the other side's A.
+# NMOS drop up to their own channel and PMOS and capacitors down to theirs, so no riser of one
+# row can meet a riser of the other; the channels are joined at the outer end.
+set tracks {
+    n {bot -3.5 gate -2.5 ctl -1.5 mid -0.5 dummy 0.5 in 1.5 avss 2.5 avdd 3.5 phi1 4.5 phi1b 5.5 out 6.5}
+    p {top 9.5 gate 10.5 ctl 11.5 avdd 12.5 phi1 13.5 bot 14.5 avss 15.5}
+}
+set channel n
+
+# Centres of a row of devices, from the edges of their wells, with a gap between wells.
+proc chain {names start gap layer} {
+    global pin
+    set result {}
+    set x $start
+    foreach name $names {
+        lassign [bbox $name $layer] x1 y1 x2 y2
+        lappend result [expr {$x - $x1}]
+        set x [expr {$x - $x1 + $x2 + $gap}]
+    }
+    return [list $result $x]
+}
+
+proc track {net} {
+    global tracks channel
+    return [dict get [dict get $tracks $channel] $net]
+}
+
+proc hookup {net point} {
+    global taps channel
+    drop $point [track $net]
+    dict lappend taps "$channel $net" [lindex $point 0]
+}
+
+proc well_box {names centres y grow} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach name $names cx $centres {
+        lassign [bbox $name pwell] a b c d
+        set x1 [expr {min($x1,$cx+$a)}]; set x2 [expr {max($x2,$cx+$c)}]
+        set y1 [expr {min($y1,$y+$b)}]; set y2 [expr {max($y2,$y+$d)}]
+    }
+    return [list [expr {$x1-$grow}] [expr {$y1-$grow}] [expr {$x2+$grow}] [expr {$y2+$grow}]]
+}
+
+proc bootstrap {sign inport} {
+    global side tracks channel taps pin avdd_y avss_y phi1_y phi1b_y bottom_edge atrunk
+    set side $sign
+    set taps [dict create]
+    set channel n
+    set ny -12.0
+    set py 26.0
+    set grow 1.65
+
+    # Isolated p-wells: out (MDM), bot (S1, MIN, MCH, MCK), mid (MDC), 6.4 um apart for the
+    # deep n-well spacing. MDM goes nearest the array because all its terminals are A, and S1
+    # opens the bot well on the same side.
+    lassign [chain {mdm} [expr {47.0+$grow}] 1.6 pwell] xout end
+    lassign [chain {ms1 min mch mck} [expr {$end-1.6+$grow+6.4+$grow}] 1.6 pwell] xbot end
+    lassign [chain {mdc} [expr {$end-1.6+$grow+6.4+$grow}] 1.6 pwell] xmid end
+    lassign [chain {mds mbp rdm} [expr {$end-1.6+$grow+3.0}] 1.6 pwell] xsub end
+    foreach names {{mdm} {ms1 min mch mck} {mdc}} centres [list $xout $xbot $xmid] {
+        lassign [well_box $names $centres $ny $grow] x1 y1 x2 y2
+        isolate $x1 $y1 $x2 $y2
+        # ring tap taken out to the left, clear of the devices' risers
+        set ringx [expr {$x1-0.03}]
+        set ringy [expr {($y1+$y2)/2.}]
+        stack $ringx $ringy 0 2
+        wire m2 0.35 $ringx $ringy [expr {$ringx-1.0}] $ringy
+        stack [expr {$ringx-1.0}] $ringy 2 3
+        hookup avdd [list [expr {$ringx-1.0}] $ringy]
+    }
+    set inx [expr {[lindex $xout 0] + 7.7}]
+
+    set mdm [mos mdm [lindex $xout 0] $ny]
+    hookup out [dict get $mdm E]
+    hookup out [dict get $mdm O]
+    hookup dummy [dict get $mdm G]
+    set ms1 [mos ms1 [lindex $xbot 0] $ny top apart]
+    hookup in [dict get $ms1 E]
+    hookup out [dict get $ms1 O]
+    hookup gate [dict get $ms1 G]
+    hookup bot [dict get $ms1 T]
+    set min [mos min [lindex $xbot 1] $ny]
+    hookup bot [dict get $min E]
+    hookup in [dict get $min O]
+    hookup gate [dict get $min G]
+    set mch [mos mch [lindex $xbot 2] $ny]
+    hookup bot [dict get $mch E]
+    hookup ctl [dict get $mch O]
+    hookup gate [dict get $mch G]
+    set mck [mos mck [lindex $xbot 3] $ny]
+    hookup bot [dict get $mck E]
+    hookup ctl [dict get $mck O]
+    hookup phi1 [dict get $mck G]
+    set mdc [mos mdc [lindex $xmid 0] $ny]
+    hookup mid [dict get $mdc E]
+    hookup gate [dict get $mdc O]
+    hookup avdd [dict get $mdc G]
+    set mds [mos mds [lindex $xsub 0] $ny]
+    hookup avss [dict get $mds E]
+    hookup mid [dict get $mds O]
+    hookup phi1b [dict get $mds G]
+    set mbp [mos mbp [lindex $xsub 1] $ny]
+    hookup avss [dict get $mbp E]
+    hookup bot [dict get $mbp O]
+    hookup phi1b [dict get $mbp G]
+
+    # dummy gate resistor: top end to MDM's gate, bottom end to phi1b, guard ring to avss
+    set rx [lindex $xsub 2]
+    place rdm $rx $ny
+    lassign [bbox rdm xpolycontact] a b c d
+    stack $rx [expr {$ny+$d-0.3}] 1 3
+    hookup dummy [list $rx [expr {$ny+$d-0.3}]]
+    stack $rx [expr {$ny+$b+0.3}] 1 2
+    wire m2 0.35 $rx [expr {$ny+$b+0.3}] [expr {$rx+1.5}] [expr {$ny+$b+0.3}]
+    stack [expr {$rx+1.5}] [expr {$ny+$b+0.3}] 2 3
+    hookup phi1b [list [expr {$rx+1.5}] [expr {$ny+$b+0.3}]]
+    set ring [lindex [lsort -real -index 0 [dict get $pin(rdm) psubdiffcont]] 0]
+    set ringx [expr {$rx + ([lindex $ring 0]+[lindex $ring 2])/2.}]
+    set ringy [expr {$ny + 2.5}]
+    stack $ringx $ringy 0 2
+    wire m2 0.35 $ringx $ringy [expr {$rx-1.5}] $ringy
+    stack [expr {$rx-1.5}] $ringy 2 3
+    hookup avss [list [expr {$rx-1.5}] $ringy]
+
+    # Upper row: the boost capacitor over S1, then the PMOS (MTG and MRC on the top well, MCP
+    # and MCU on avdd, every well 18 um clear of the deep n-wells), then the bottom-plate capacitor.
+    set channel p
+    lassign [bbox cb metal3] a b c d
+    set cbx [expr {62.0 - $a}]
+    place cb $cbx $py
+    lassign [chain {mtg mrc mcp mcu} [expr {$cbx + $c + 2.0}] 1.6 nwell] xp end
+    set mtg [mos mtg [lindex $xp 0] $py bottom]
+    hookup top [dict get $mtg E]
+    hookup gate [dict get $mtg O]
+    hookup ctl [dict get $mtg G]
+    set mrc [mos mrc [lindex $xp 1] $py bottom]
+    hookup top [dict get $mrc E]
+    hookup avdd [dict get $mrc O]
+    hookup gate [dict get $mrc G]
+    set mcp [mos mcp [lindex $xp 2] $py bottom]
+    hookup avdd [dict get $mcp E]
+    hookup ctl [dict get $mcp O]
+    hookup gate [dict get $mcp G]
+    set mcu [mos mcu [lindex $xp 3] $py bottom]
+    hookup avdd [dict get $mcu E]
+    hookup ctl [dict get $mcu O]
+    hookup phi1 [dict get $mcu G]
+
+    lassign [bbox cbot metal3] a2 b2 c2 d2
+    set cbot_x [expr {$end + 2.0 - $a2}]
+    place cbot $cbot_x $py
+
+    # Top plates leave through metal5 and land on metal3 clear of the capacitor.
+    foreach cell {cb cbot} cx [list $cbx $cbot_x] net {top bot} bottom [list $b $b2] {
+        set cc [bbox $cell mimcapcontact]
+        set ccx [expr {$cx + ([lindex $cc 0]+[lindex $cc 2])/2.}]
+        set land [expr {$py + $bottom - 2.0}]
+        stack $ccx [expr {$py - 2.0}] 4 5
+        wire m5 1.6 $ccx [expr {$py - 2.0}] $ccx $land
+        stack $ccx $land 3 5
+        hookup $net [list $ccx $land]
+    }
+    foreach cx [list $cbx $cbot_x] right [list $c $c2] bottom [list $b $b2] net {bot avss} {
+        set plate [expr {$cx + $right - 1.0}]
+        hookup $net [list $plate [expr {$py + $bottom + 0.3}]]
+    }
+
+    # channels joined beyond the last riser
+    set xmax 0
+    dict for {key xs} $taps { foreach x $xs { set xmax [expr {max($xmax,$x)}] } }
+    set joint [expr {$xmax + 1.5}]
+    foreach net {gate ctl avdd phi1 bot avss} {
+        set yn [dict get [dict get $tracks n] $net]
+        set yp [dict get [dict get $tracks p] $net]
+        wire m3 0.4 $joint $yn $joint $yp
+        stack $joint $yn 3 4
+        stack $joint $yp 3 4
+        dict lappend taps "n $net" $joint
+        dict lappend taps "p $net" $joint
+        set joint [expr {$joint + 1.0}]
+    }
+
+    # tracks, and the ends that leave the block
+    set channel n
+    dict lappend taps "n out" $atrunk
+    stack $atrunk [track out] 2 4
+    dict lappend taps "n in" $inx
+    wire m3 0.5 $inx [track in] $inx $bottom_edge
+    stack $inx [track in] 3 4
+    label_at $inport metal3 $inx [expr {$bottom_edge+0.3}]
+    foreach {net x y} [list avdd 129.0 $avdd_y avss 127.5 $avss_y phi1 125.5 $phi1_y phi1b 124.0 $phi1b_y] {
+        dict lappend taps "n $net" $x
+        stack $x [track $net] 3 4
+        if {$net eq "phi1" || $net eq "phi1b"} {
+            wire m3 0.5 $x [track $net] $x $y
+            stack $x $y 3 4
+        }
+    }
+    dict for {key xs} $taps {
+        lassign $key channel net
+        set xs [lsort -real $xs]
+        wire m4 0.4 [lindex $xs 0] [track $net] [lindex $xs end] [track $net]
+    }
+}
+
+bootstrap -1 inp
+bootstrap 1 inn
+
+# OUTPUT
+set side 1
+select top cell
+puts "fesk_sampler: [box width] x [box height] internal units"
+save fesk_sampler.mag
+gds write fesk_sampler.gds
+quit -noprompt
