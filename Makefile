@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists build/lvs/fesk_core.spice
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -21,6 +21,17 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# CORE SCHEMATIC FOR LVS
+# The four drawn leaves and fesk_core in one file. xschem comments out a top cell's subckt lines.
+CORE_LEAVES := fesk_bootstrap fesk_samplecap fesk_plate_switch fesk_ssf
+
+build/lvs/fesk_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/fesk_core.spice
+	@mkdir -p build/lvs
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    $(CORE_LEAVES:%=build/netlist/%.spice) > $@.tmp
+	cat spice/fesk_core.spice >> $@.tmp
+	mv $@.tmp $@
 
 # COSIM
 # vlnggen names the library after its first .v argument and trips over stray headers, so it runs in an
