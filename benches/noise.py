@@ -12,7 +12,7 @@ import re
 from pathlib import Path
 
 from deck import ROOT, BenchError, environment, finish, held_controls, run
-from stability import analog_copy, core_copy
+from stability import HELD_CORE, analog_copy, held_core, simulated_core
 
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITOR = 1e-12
@@ -25,10 +25,11 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
-    (folder / "fesk_core.spice").write_text(
-        core_copy((ROOT / "spice" / "fesk_core.spice").read_text(), probe=False))
+    netlist_text = netlist.read_text()
+    core, _ = held_core(simulated_core(netlist_text), netlist_text, probe=False)
+    (folder / f"{HELD_CORE}.spice").write_text(core)
     (folder / "fesk_analog.spice").write_text(
-        analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist.read_text()))
+        analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist_text))
 
     resistors = " ".join(f"onoise_total_r.{name}.rbody" for name in SHIFT_RESISTORS)
     deck = f"""Fesk noise: held-state .noise of the whole macro

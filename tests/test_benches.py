@@ -392,13 +392,63 @@ def test_probe_needs_exactly_one_sink(change, message):
         stability.probe_copy(stability.follower_subckt(change(FOLLOWER)))
 
 
-def test_core_copy_probes_both_followers():
-    text = stability.core_copy(CORE)
+def test_held_core_probes_both_schematic_followers():
+    text, probes = stability.held_core(CORE.splitlines(), FOLLOWER)
+    assert text.startswith(".subckt fesk_core_held inp inn outp outn")
     assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf_probe" in text
     assert "xfn b_n outp x_n vbp vbn avdd avss fesk_ssf_probe" in text
-    assert text.index("lheld_an a_n inn") < text.index(".ends fesk_core")
+    assert text.index("lheld_an a_n inn") < text.index(".ends fesk_core_held") < text.index(".subckt fesk_ssf_probe")
+    assert probes["p"] == {"voltage": "v.xdut.xcore.xfp.vprobe", "current": "i.xdut.xcore.xfp.iprobe",
+                           "gate": "xdut.xcore.xfp.g", "probe": "xdut.xcore.xfp.g_probe"}
+    assert probes["n"]["gate"] == "xdut.xcore.xfn.g"
     with pytest.raises(stability.StabilityError, match="found 1"):
-        stability.core_copy(CORE.replace("xfn b_n", "* xfn b_n"))
+        stability.held_core(CORE.replace("xfn b_n", "* xfn b_n").splitlines(), FOLLOWER)
+
+
+# A flat extraction: fingers joined, devices renumbered, M2's source and drain either way round
+FLAT_CORE = """.subckt fesk_core inp inn outp outn phi1 phi1b phi2 phi3 phi3b vcmi vbp vbn x_p x_n avdd avss
+X0 inp xs1p_gate a_p xs1p_bot sky130_fd_pr__nfet_01v8 ad=5.86 w=32 l=0.15 nf=8
+X7 avss xfp_g outn avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3
+X8 outp xfn_g avss avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3
+X9 x_p b_p outn outn sky130_fd_pr__pfet_01v8_lvt w=200 l=0.65 nf=40
+X10 x_p vbn avss avss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=180
+C1 b_p avss 2.6e-14
+.ends fesk_core
+"""
+
+
+def test_held_core_probes_a_flat_extracted_core():
+    text, probes = stability.held_core(FLAT_CORE.splitlines(), "")
+    lines = text.splitlines()
+    assert "X7 avss g_probe_p outn avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3" in lines
+    assert "X8 outp g_probe_n avss avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3" in lines
+    assert "X10 x_p vbn avss avss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=180" in lines
+    assert "vprobe_p xfp_g g_probe_p dc 0 ac 0" in lines and "iprobe_n 0 g_probe_n dc 0 ac 0" in lines
+    assert lines.index("lheld_bp b_p vcmi 1000000.0") < lines.index(".ends fesk_core_held")
+    assert probes["p"] == {"voltage": "v.xdut.xcore.vprobe_p", "current": "i.xdut.xcore.iprobe_p",
+                           "gate": "xdut.xcore.xfp_g", "probe": "xdut.xcore.g_probe_p"}
+    assert probes["n"]["gate"] == "xdut.xcore.xfn_g"
+    with pytest.raises(stability.StabilityError, match="diffusion on outp, found 2"):
+        stability.held_core(FLAT_CORE.replace("X0 inp xs1p_gate a_p", "X0 outp xs1p_gate a_p").splitlines(), "")
+
+
+def test_simulated_core_prefers_the_drawn_cell(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "fesk_core.spice").write_text(CORE)
+    monkeypatch.setattr(stability, "ROOT", tmp_path)
+    assert stability.simulated_core(FLAT_CORE + FOLLOWER)[1].startswith("X0 inp")
+    assert stability.simulated_core(FOLLOWER)[1].startswith("xs1p inp")
+    (tmp_path / "spice" / "fesk_core.spice").write_text(FOLLOWER)
+    with pytest.raises(stability.StabilityError, match="fesk_core is neither"):
+        stability.simulated_core(FOLLOWER)
+
+
+def test_analog_copy_uses_the_held_core():
+    analog = ".include fesk_core.spice\n.subckt fesk_analog a\nxcore a fesk_core\nxbias a fesk_bias\n.ends\n"
+    text = stability.analog_copy(analog, FOLLOWER)
+    assert text.splitlines()[0] == ".include fesk_core_held.spice"
+    assert "xcore a fesk_core_held" in text
+    assert ".include fesk_core.spice" not in text and "xbias" not in text
 
 
 # STABILITY MEASUREMENT
@@ -709,8 +759,9 @@ def test_wakeup_faults_fail(tmp_path, monkeypatch, options, message):
 def fake_noise_run(log):
     def run(folder, name, deck_text):
         assert "noise v(outp,outn) vsp" in deck_text
-        assert "lheld_bp b_p vcmi" in (folder / "fesk_core.spice").read_text()
-        assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf\n" in (folder / "fesk_core.spice").read_text()
+        held = (folder / "fesk_core_held.spice").read_text()
+        assert "lheld_bp b_p vcmi" in held
+        assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf\n" in held
         return log
     return run
 
