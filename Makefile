@@ -68,3 +68,15 @@ crossed: all
 	    --run "\`\`make crossed\`\` at commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
 	    --output doc/crossed_corners.rst || exit 1; \
 	tail -n 3 build/crossed.log; exit $$status
+
+# EXTRACTION
+# Capacitance-only, flat, with parallel fingers merged. Magic exits 0 on most failures, so the
+# netlist itself is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/extracted_merged/%.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/extracted_merged
+	@rm -f $@
+	CELL=$* GDS=$< OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	    > build/extracted_merged/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { tail -20 build/extracted_merged/$*.log; rm -f $@; exit 1; }

@@ -101,15 +101,53 @@ def device_kind(model):
     return None
 
 
+def flat_core_cells(definition):
+    """Sampler devices of a flat extracted fesk_core, sorted into the cells they were drawn from.
+
+    Nets keep the schematic's names, so a device on one of a bootstrap's inner nets (xs1p_gate)
+    or with its channel between an input and its plate belongs to that switch, and a device on
+    a follower net (the outputs, x_p, x_n, or xfp_ and xfn_ nets) is not in the sampler.
+    """
+    followers = {"outp", "outn", "x_p", "x_n"}
+    sides = {"xs1p": ("inp", "a_p"), "xs1n": ("inn", "a_n")}
+    sorted_devices = {"core": [], "xs1p": [], "xs1n": []}
+    for instance, nodes, target in definition["instances"]:
+        kind = device_kind(target)
+        if kind is None:
+            continue
+        if any(node in followers or "xfp_" in node or "xfn_" in node for node in nodes):
+            continue
+        owner = "core"
+        for side, (source, plate) in sides.items():
+            if any(side + "_" in node for node in nodes) or \
+                    (kind == "nfet" and {nodes[0], nodes[2]} == {source, plate}):
+                owner = side
+        sorted_devices[owner].append((instance, nodes, target, kind))
+    return sorted_devices
+
+
 def sampler_devices(subcircuits, top_nodes=TOP_NODES):
-    """Every kit device inside the sampler cells, with each terminal's hierarchical node."""
+    """Every kit device inside the sampler cells, with each terminal's hierarchical node.
+
+    fesk_core is either the schematic, with the sampler cells as instances, or a flat extracted
+    netlist, whose devices are sorted into the same cells by their nets.
+    """
     if "fesk_analog" not in subcircuits:
         raise StressError("fesk_analog is not defined")
-    for cell in SAMPLER_CELLS:
+    core = subcircuits.get("fesk_core")
+    flat = core is not None and not any(target in SAMPLER_CELLS for _, _, target in core["instances"])
+    for cell in SAMPLER_CELLS if not flat else ():
         if cell not in subcircuits:
             raise StressError(f"{cell} is not in the netlist")
     devices = []
     cells = []
+
+    def add(instance, hierarchical, target, cell, path):
+        kind = device_kind(target)
+        if len(hierarchical) != len(TERMINALS[kind]):
+            raise StressError(f"{path}.{instance}: {len(hierarchical)} terminals for a {kind}")
+        devices.append({"name": f"{path}.{instance}", "kind": kind, "cell": cell,
+                        "nodes": dict(zip(TERMINALS[kind], hierarchical))})
 
     def walk(name, path, mapping, cell):
         definition = subcircuits[name]
@@ -122,6 +160,21 @@ def sampler_devices(subcircuits, top_nodes=TOP_NODES):
                 return "0"
             return local.get(word, f"{path}.{word}")
 
+        if flat and name == "fesk_core":
+            groups = flat_core_cells(definition)
+            for side, (source, plate) in (("xs1p", ("inp", "a_p")), ("xs1n", ("inn", "a_n"))):
+                ports = {"in": node(source), "out": node(plate), "phi1": node("phi1"), "phi1b": node("phi1b"),
+                         "avdd": node("avdd"), "avss": node("avss")}
+                side_cell = ("fesk_bootstrap", f"{path}.{side}", ports)
+                cells.append(side_cell)
+                for instance, nodes, target, _ in groups[side]:
+                    add(instance, [node(word) for word in nodes], target, side_cell, path)
+            core_cell = ("fesk_core", path, local)
+            cells.append(core_cell)
+            for instance, nodes, target, _ in groups["core"]:
+                add(instance, [node(word) for word in nodes], target, core_cell, path)
+            return
+
         if name in SAMPLER_CELLS and cell is None:
             cell = (name, path, local)
             cells.append(cell)
@@ -130,19 +183,18 @@ def sampler_devices(subcircuits, top_nodes=TOP_NODES):
             if target in subcircuits and not target.startswith("sky130_fd_pr__"):
                 walk(target, f"{path}.{instance}", hierarchical, cell)
             elif cell is not None and device_kind(target):
-                kind = device_kind(target)
-                if len(hierarchical) != len(TERMINALS[kind]):
-                    raise StressError(f"{path}.{instance}: {len(hierarchical)} terminals for a {kind}")
-                devices.append({"name": f"{path}.{instance}", "kind": kind, "cell": cell,
-                                "nodes": dict(zip(TERMINALS[kind], hierarchical))})
+                add(instance, hierarchical, target, cell, path)
 
     walk("fesk_analog", TOP_INSTANCE, list(top_nodes), None)
     found = {cell[0] for cell in cells}
-    for name in SAMPLER_CELLS:
+    for name in SAMPLER_CELLS if not flat else ("fesk_bootstrap", "fesk_core"):
         if name not in found:
             raise StressError(f"no instance of {name} under fesk_analog")
     if not devices:
         raise StressError("no devices found in the sampler cells")
+    for cell in cells:
+        if cell[0] == "fesk_bootstrap" and not any(device["cell"] is cell for device in devices):
+            raise StressError(f"{cell[1]}: no devices found")
     return devices, cells
 
 

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and reported faults that
 they could show. A second reading of the plan added two cases (S1 and S2 below). The
-plan was fixed where a case held, and every case keeps the test or run that covers it.
-"Not yet run" means that no run covers the case yet.
+first circuit was then read as netlists and waveforms, with extra runs at corners outside
+the locked set (F1 to F5), and the plan changed after that reading was read once more
+(G1 to G5). The plan was fixed where a case held, and every case keeps the test or run that
+covers it. "Not yet run" means that no run covers the case yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,71 @@ plan was fixed where a case held, and every case keeps the test or run that cove
        Cs), and the lower of the differential and common-mode margins is reported.
      - ``stability`` bench, both sides, both modes, 0.2 and 1 pF, codes 0 and 63, at
        every corner.
+   * - F1
+     - high
+     - Crossed corners on the first circuit, 47.66 MHz at -1 dBFS: fs, 85 C, 1.7 V with
+       low resistors and capacitors gave 49.3 dBc SFDR (48.8 dB SINAD at 9.4 MHz), ss at
+       the same point 51.6 dBc, and fs, 85 C, 1.7 V, high 55.3 dBc. The follower's shift
+       was the bench current through a poly resistor, so it moved with the resistor
+       corner, which the locked corners pair only with the fast corner.
+     - The shift holds its window over every resistor corner against every MOS corner.
+     - PENDING_F1
+   * - F2
+     - high
+     - At tt a 166 mV held step overshot by 15 mV at 3 ns and was still 8.4 mV high
+       4.5 ns into hold, where the next stage samples (9.7 mV at ss_hot, 10.6 mV at
+       ff_hot). The held loop showed 69 degrees, so the ring came through the floating B.
+     - PENDING_F2
+     - Project row ``settling``: full-scale steps of both signs, error 4.5 ns into hold
+       against the end of a 50 ns hold, at most 1.75 mV at every locked corner.
+   * - F3
+     - medium
+     - Six fixed-seed mismatch samples of sfdr at ss_hot spread from 55.9 to 58.0 dBc,
+       so the nominal figure overstates the margin.
+     - SFDR is judged with mismatch.
+     - Project row ``sfdr_mismatch``: 8 fixed-seed samples at ss_hot, at least 54 dBc.
+   * - F4
+     - medium
+     - 7,478 s of bench CPU is 62 minutes on a 2-core machine before the extracted core,
+       the new rows and the faults, against CI's 120 minutes.
+     - Bench CPU at most 12,000 s. Mismatch samples of the offset bench leave out the
+       two static code runs, which only the nominal trim step needs.
+     - ``make test`` prints every bench's time and the total.
+   * - F5
+     - low
+     - Every bench drove clk from an ideal pulse source.
+     - 50 ohm in series with the clock source in every bench.
+     - Read in every deck (``rclk``).
+   * - G1
+     - high
+     - In hold B floats, so M1's gate capacitance stretches the held response by
+       (1 + Cgs1/C_B). C_B is about 1.1 pF differentially and 0.1 to 0.2 pF in common
+       mode, so a 0.6 ns loop needs 4.6 to 8.3 ns to reach 1.75 mV.
+     - PENDING_G1
+     - Project row ``settling``. The ``stability`` bench still opens the loop with B
+       floating on Cs.
+   * - G2
+     - high
+     - The high_po spread is 12.5% (14 to 16% for the fixed-width model) plus -2% at
+       -20 C and +3% at 85 C, so a 0.30 V shift spans 0.25 to 0.36 V.
+     - PENDING_G2
+     - ``make crossed`` at every crossing.
+   * - G3
+     - high
+     - M1's n-well is on the output and I1's on avdd, so interleaving them shorts the
+       output to avdd and fails LVS, and tying M1's well to avdd brings back body effect.
+     - Each M1 sits alone in its own well with end dummies, I1 in an avdd well.
+     - LVS of the drawn core. PENDING_G3
+   * - G4
+     - medium
+     - At ff, 85 C, 1.9 V with high capacitance the MIM boost capacitor rises 11.5%
+       while S1's gate load does not, so Vgd(S1) reaches 1.91 to 1.94 V before overshoot.
+     - Boost sized at that crossing.
+     - ``stress`` in ``make crossed`` at ff_85_1v9_high and ff_m20_1v9_high.
+   * - G5
+     - medium
+     - 2 dB of mismatch spread on the worst crossing would leave about 53 dBc.
+     - SFDR judged with mismatch at the locked corner with the least margin, and a few
+       samples at the worst crossing.
+     - Project row ``sfdr_mismatch``, and mismatch samples of sfdr at the worst crossing
+       in ``make crossed``.

@@ -148,6 +148,40 @@ def test_sampler_devices_follow_the_hierarchy(tmp_path):
                                                  "xdut.xcore.xsw"]
 
 
+# A flat extraction of the core: bootstrap devices on their inner nets, S1 found by its channel,
+# the plate switch and capacitors in the core, follower devices left out
+FLAT_SAMPLER_CORE = """.subckt fesk_core inp inn outp outn phi1 phi1b phi2 phi3 phi3b vcmi vbp vbn x_p x_n avdd avss
+X0 a_p xs1p_gate inp xs1p_bot sky130_fd_pr__nfet_01v8 ad=5.86 w=32 l=0.15 nf=8
+X1 inn xs1n_gate a_n xs1n_bot sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
+X2 xs1p_gate xs1p_ctl xs1p_top xs1p_top sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
+X3 b_p a_p sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
+X4 b_p phi2 vcmi avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
+X5 x_p b_p outn outn sky130_fd_pr__pfet_01v8_lvt w=200 l=0.65 nf=40
+X6 avss xfp_g outn avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3
+X7 xs1p_dummy phi1b avss sky130_fd_pr__res_high_po_0p35 l=2
+C0 b_p avss 2.6e-14
+.ends fesk_core
+"""
+
+
+def test_sampler_devices_of_a_flat_core(tmp_path):
+    devices, cells = sampler(tmp_path, cells=(), core=FLAT_SAMPLER_CORE)
+    by_name = {device["name"]: device for device in devices}
+    assert sorted(by_name) == ["xdut.xcore.x0", "xdut.xcore.x1", "xdut.xcore.x2", "xdut.xcore.x3", "xdut.xcore.x4"]
+    assert by_name["xdut.xcore.x0"]["cell"][1] == "xdut.xcore.xs1p"
+    assert by_name["xdut.xcore.x1"]["cell"][1] == "xdut.xcore.xs1n"
+    assert by_name["xdut.xcore.x2"]["cell"][1] == "xdut.xcore.xs1p"
+    assert by_name["xdut.xcore.x4"]["cell"][0] == "fesk_core"
+    assert by_name["xdut.xcore.x0"]["nodes"] == {"d": "xdut.xcore.a_p", "g": "xdut.xcore.xs1p_gate", "s": "inp",
+                                                 "b": "xdut.xcore.xs1p_bot"}
+    switch_cell = by_name["xdut.xcore.x1"]["cell"][2]
+    assert (switch_cell["in"], switch_cell["out"], switch_cell["phi1"]) == ("inn", "xdut.xcore.a_n", "xdut.phi1")
+    assert [cell[1] for cell in cells] == ["xdut.xcore.xs1p", "xdut.xcore.xs1n", "xdut.xcore"]
+
+    with pytest.raises(stress.StressError, match="xs1n: no devices found"):
+        sampler(tmp_path, cells=(), core=FLAT_SAMPLER_CORE.replace("X1 inn xs1n_gate a_n", "X1 outp xs1n_gate a_n"))
+
+
 def test_includes_resolve_root_and_skip_repeats(tmp_path, monkeypatch):
     monkeypatch.setattr(stress, "ROOT", tmp_path)
     (tmp_path / "inner.spice").write_text("r1 a b 1k\n+ m=2\n.include 'sub/top.spice'\n")
