@@ -33,6 +33,18 @@ build/lvs/fesk_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/fesk_cor
 	cat spice/fesk_core.spice >> $@.tmp
 	mv $@.tmp $@
 
+# LAYOUT
+# Magic exits 0 when the script stops early, so the GDS itself is checked.
+.PHONY: layout
+layout: build/layout/fesk_core.gds
+
+build/layout/fesk_core.gds: layout/fesk_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/fesk_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
 # COSIM
 # vlnggen names the library after its first .v argument and trips over stray headers, so it runs in an
 # emptied folder. ngspice exits 0 when the build fails, so the library itself is checked.

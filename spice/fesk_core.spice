@@ -11,12 +11,4 @@ xsw a_p a_n b_p b_n vcmi phi2 phi3 phi3b avdd avss fesk_plate_switch
 * Crossed: side p drives outn, so outp - outn keeps the input's sign.
 xfp b_p outn x_p vbp vbn avdd avss fesk_ssf
 xfn b_n outp x_n vbp vbn avdd avss fesk_ssf
-
-* WIRE ESTIMATES
-cw_ap a_p avss 40f
-cw_an a_n avss 40f
-cw_bp b_p avss 15f
-cw_bn b_n avss 15f
-cw_outp outp avss 20f
-cw_outn outn avss 20f
 .ends fesk_core
