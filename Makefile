@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := fesk_bootstrap fesk_samplecap fesk_plate_switch fesk_ssf fesk_trimdac \
          fesk_strongarm fesk_clockgen fesk_bias
@@ -36,12 +37,13 @@ build/lvs/fesk_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/fesk_cor
 # LAYOUT
 # Magic exits 0 when the script stops early, so the GDS itself is checked.
 .PHONY: layout
-layout: build/layout/fesk_core.gds
+all: layout
+layout: build/layout/fesk_core.gds build/extracted_merged/fesk_core.spice
 
 build/layout/fesk_core.gds: layout/fesk_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/fesk_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -n 20 build/layout/magic.log; exit 1; }
 
@@ -82,13 +84,9 @@ crossed: all
 	tail -n 3 build/crossed.log; exit $$status
 
 # EXTRACTION
-# Capacitance-only, flat, with parallel fingers merged. Magic exits 0 on most failures, so the
-# netlist itself is checked.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-build/extracted_merged/%.spice: build/layout/%.gds layout/extract.tcl
+# Magic extracts every finger as a device of its own, which multiplies the simulated device count,
+# so the fingers are joined again into devices with nf as the schematics have them.
+build/extracted_merged/%.spice: build/layout/%.gds build/lvs/%.spice layout/extract.toml layout/merge_fingers.py
 	@mkdir -p build/extracted_merged
-	@rm -f $@
-	CELL=$* GDS=$< OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
-	    > build/extracted_merged/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { tail -20 build/extracted_merged/$*.log; rm -f $@; exit 1; }
+	signoff extract layout/extract.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@

@@ -1,6 +1,3 @@
-* fesk_analog
-.include fesk_core.spice
-
 .subckt fesk_analog inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp
 + avdd avss
 xbias ibias pd vbp vbn vbnc vcmi avdd avss fesk_bias
