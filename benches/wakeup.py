@@ -8,7 +8,7 @@ from deck import (LSB, PERIOD, BenchError, calibration_logic, environment, finis
 from fesk.waveform import read_wrdata
 
 RELEASE = 20.5e-9
-STOP = 1.4e-6
+STOP = 1.1e-6
 SETTLED_PERIODS = 8
 DIFFERENTIAL_INPUT = 0.2  # V, a DC level well inside full scale
 

@@ -740,19 +740,19 @@ def test_offset_calibration_faults_fail(tmp_path, monkeypatch, options, message)
 
 
 # WAKE-UP
-WAKEUP_COUNT = 138  # held samples in the run
+WAKEUP_COUNT = 109  # held samples in the run
 
 
 def fake_wakeup_run(last_outside, ready_step, unsettled=False):
     def run(folder, name, deck_text):
         final, settled = 0.2, WAKEUP_COUNT - wakeup.SETTLED_PERIODS
-        error = np.zeros(140)
+        error = np.zeros(111)
         error[:last_outside + 1] = 2 * deck.LSB * (-1) ** np.arange(last_outside + 1)
         error[last_outside + 1:settled] = 0.9 * deck.LSB * (-1) ** np.arange(settled - last_outside - 1)
         if unsettled:
             error[WAKEUP_COUNT - 3] = 0.6 * deck.LSB
         hold_steps(folder / "difference.txt", final + error, track_level=0.9)
-        steps = np.arange(14001)
+        steps = np.arange(11001)
         ready = np.where(steps >= ready_step, 1.8, 0.0) if ready_step else np.zeros(steps.size)
         write_pairs(folder / "ready.txt", steps * 1e-10, ready)
         return ""
@@ -777,7 +777,7 @@ def test_wakeup_time(tmp_path, monkeypatch, capsys, last_outside, ready_step, va
 @pytest.mark.parametrize("options, message", [
     ({"last_outside": 40, "ready_step": 5003, "unsettled": True}, "has not settled"),
     ({"last_outside": 40, "ready_step": 0}, "ready never rose"),
-    ({"last_outside": 40, "ready_step": 13500}, "leaves the 1 LSB band or ready is low"),
+    ({"last_outside": 40, "ready_step": 10500}, "leaves the 1 LSB band or ready is low"),
 ])
 def test_wakeup_faults_fail(tmp_path, monkeypatch, options, message):
     signoff_environment(monkeypatch, tmp_path)
