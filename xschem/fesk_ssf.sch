@@ -82,33 +82,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -270 0 0 {name=p13 sig_type=std_logic lab=g}
+C {lab_pin.sym} 420 -270 0 0 {name=p13 sig_type=std_logic lab=h}
 C {lab_pin.sym} 380 -300 0 1 {name=p14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -330 0 0 {name=p15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
-T {shift current 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
+T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=38
+L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {0.38 V shift at tt, poly tracks the bias current, not Vt} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, shift = Vgs(MD) RSH / (RSA + RSH), a ratio} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
 T {bypass, keeps the R Cgs2 pole out of the loop} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=x}
+C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
-T {3.2 pF, dominant pole at x, PM above 55 deg at 1 pF} 840 280 0 0 0.2 0.2 {}
+T {3.2 pF, dominant pole at x} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
-W=12
+W=6
 L=0.5
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,4 +123,43 @@ C {lab_pin.sym} 420 270 0 0 {name=p24 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 300 0 1 {name=p25 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 330 0 0 {name=p26 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 300 0 0 {name=p27 sig_type=std_logic lab=avss}
-T {low gm2 against gm1 keeps the loop overdamped} 460 280 0 0 0.2 0.2 {}
+T {low gm2 keeps the loop bandwidth, and the noise of the x sources, down} 460 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MD
+W=0.42
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 0 {name=p28 sig_type=std_logic lab=h}
+C {lab_pin.sym} 980 0 0 1 {name=p29 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1020 30 0 0 {name=p30 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
+T {long and narrow, so its Vgs follows the NMOS threshold and overdrive of M2} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
+W=0.35
+L=160
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=p32 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1200 30 0 0 {name=p33 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
+T {upper leg, matched to RSH, about 3 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
+W=2
+L=8.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 270 0 0 {name=p35 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1000 330 0 0 {name=p36 sig_type=std_logic lab=xz}
+C {lab_pin.sym} 980 300 0 1 {name=p37 sig_type=std_logic lab=avss}
+T {1.6 kohm zero with CC, damps the held step without a faster x pole} 1040 280 0 0 0.2 0.2 {}
