@@ -125,7 +125,7 @@ C {lab_pin.sym} 130 -200 0 1 {name=p22 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 170 -170 0 0 {name=p23 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 170 -200 0 0 {name=p24 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MU0
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=1
@@ -142,7 +142,7 @@ C {lab_pin.sym} 20 70 0 0 {name=p25 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -20 100 0 1 {name=p26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=p27 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 100 0 0 {name=p28 sig_type=std_logic lab=avss}
-T {1 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 60 80 0 0 0.2 0.2 {}
+T {1 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MIP1a
 W=1
 L=0.15
@@ -252,7 +252,7 @@ C {lab_pin.sym} 530 -200 0 1 {name=p50 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 570 -170 0 0 {name=p51 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 570 -200 0 0 {name=p52 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=2
@@ -269,7 +269,7 @@ C {lab_pin.sym} 420 70 0 0 {name=p53 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 100 0 1 {name=p54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 130 0 0 {name=p55 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 100 0 0 {name=p56 sig_type=std_logic lab=avss}
-T {2 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 460 80 0 0 0.2 0.2 {}
+T {2 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -900 0 0 {name=MIP2a
 W=1
 L=0.15
@@ -379,7 +379,7 @@ C {lab_pin.sym} 930 -200 0 1 {name=p78 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 970 -170 0 0 {name=p79 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 970 -200 0 0 {name=p80 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MU2
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=4
@@ -396,7 +396,7 @@ C {lab_pin.sym} 820 70 0 0 {name=p81 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 780 100 0 1 {name=p82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 130 0 0 {name=p83 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 820 100 0 0 {name=p84 sig_type=std_logic lab=avss}
-T {4 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 860 80 0 0 0.2 0.2 {}
+T {4 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 860 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MIP3a
 W=1
 L=0.15
@@ -506,7 +506,7 @@ C {lab_pin.sym} 1330 -200 0 1 {name=p106 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1370 -170 0 0 {name=p107 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1370 -200 0 0 {name=p108 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MU3
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=8
@@ -523,7 +523,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=p109 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1180 100 0 1 {name=p110 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 130 0 0 {name=p111 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1220 100 0 0 {name=p112 sig_type=std_logic lab=avss}
-T {8 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1260 80 0 0 0.2 0.2 {}
+T {8 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MIP4a
 W=1
 L=0.15
@@ -633,7 +633,7 @@ C {lab_pin.sym} 1730 -200 0 1 {name=p134 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 1770 -170 0 0 {name=p135 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1770 -200 0 0 {name=p136 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MU4
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=16
@@ -650,7 +650,7 @@ C {lab_pin.sym} 1620 70 0 0 {name=p137 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1580 100 0 1 {name=p138 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1620 130 0 0 {name=p139 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 100 0 0 {name=p140 sig_type=std_logic lab=avss}
-T {16 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1660 80 0 0 0.2 0.2 {}
+T {16 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1660 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MIP5a
 W=1
 L=0.15
@@ -760,7 +760,7 @@ C {lab_pin.sym} 2130 -200 0 1 {name=p162 sig_type=std_logic lab=tb5}
 C {lab_pin.sym} 2170 -170 0 0 {name=p163 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2170 -200 0 0 {name=p164 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MU5
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=32
@@ -777,7 +777,7 @@ C {lab_pin.sym} 2020 70 0 0 {name=p165 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1980 100 0 1 {name=p166 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 130 0 0 {name=p167 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2020 100 0 0 {name=p168 sig_type=std_logic lab=avss}
-T {32 units, unit 1.47/2 for a 0.75 mV step at tt, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 2060 80 0 0 0.2 0.2 {}
+T {32 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 2060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=MCP
 W=20
 L=0.5
@@ -835,7 +835,7 @@ C {lab_pin.sym} 2920 -170 0 0 {name=p179 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2920 -200 0 0 {name=p180 sig_type=std_logic lab=avss}
 T {always on, matches the bit switches} 2960 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MUF
-W=1.47
+W=1.58
 L=2
 nf=1
 mult=32
