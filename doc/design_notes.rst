@@ -69,6 +69,94 @@ Follower, trim DAC and bias
 - **Trim step too large in the macro.** The DAC gave 0.725 mV a code in the scratch
   harness, where B is driven, but 0.83 mV in the ``offset`` bench, where B floats in
   hold (tt, whole macro). The unit was narrowed from 1.68 to 1.47 um, for 0.75 mV.
+- **Held output 21.6 mV off at 4.5 ns.** The ``settling`` bench gave 21.6 mV at tt, 24.9 mV
+  at ss_hot and 26.6 mV at ff_hot (commit 294ccb5). The waveforms show a differential
+  error, mostly on the side whose output falls. That side's M1 carries the 1 pF load's
+  charge into X, which rose by up to 70 mV on the 3.2 pF CC, and the loop then removed it
+  through its slow pole, gm2 / CC, about 1.3 ns. The held output overshot by 8% at 3 ns
+  and was still 20 mV high at the sampling instant, while B followed the output through
+  M1's gate capacitance. M1's gate capacitance was not the limit. M1 at 100 um gave
+  22.0 mV. Holding A's common mode was not tried, because the error is differential.
+  Three attempts failed before the fix (scratch harness copies of the ``settling`` and
+  ``noise`` decks, tt):
+
+  - CC of 1.6 pF gave 7.0 mV and 1.2 pF gave 4.5 mV, with a 17% ring, 55.8 degrees and
+    255 uVrms.
+  - Doubling M2 gave 15.2 mV.
+  - A 1.6 kohm resistor in series with CC gave 0.27 mV but 286 uVrms. The zero widens the
+    band over which the current noise at X reaches the output, and the noise of I2 went
+    from 50 to 108 uVrms.
+
+  The fix keeps the 1.6 kohm zero (RZ, high_po 2/8.6 um) and halves M2 to 6/0.5 um. The
+  smaller gm2 narrows the loop's noise band again. Figures at commit fd1903e:
+  ``settling`` 0.43, 0.63, 0.23, 0.59 and 1.33 mV at tt, ss_cold, fs_cold, ss_hot and
+  ff_hot, ``noise`` 241.0 uVrms at tt, ``stability`` 69.8 degrees at worst (ss_cold) and
+  106 degrees or more in common mode. Note that ff_hot keeps only 0.42 mV of margin. Its
+  loop is the fastest and its zero resistor the lowest, so it rings the most.
+- **Window over crossed corners.** The shift was 10 uA through high_po, so X moved with
+  the resistor corner from 0.33 to 0.58 V. At fs, 85 C, 1.7 V with low resistance the
+  ``sfdr`` bench gave 49.35 dBc. Its held samples give the same spur when taken
+  anywhere from 8 to 9.9 ns into the period, so the cause is static. A DC transfer of
+  one follower with the hold common-mode step (110 mV at that crossing) gave -58.4 dBc
+  of HD3, and a longer shift resistor improved it to -70.6 dBc at the same corner. The
+  limit is therefore M1's source-drain voltage at the lowest B. At the same crossings
+  with high resistance, the DAC cascode needs X above 0.43 to 0.48 V, and it was in
+  triode by up to 90 mV at ff, 85 C, 1.9 V, high.
+
+  The shift is now a ratio. MSH's 10 uA feeds a diode-connected nfet_01v8_lvt (MD,
+  0.42/3 um) from node H to X, and two matched high_po legs (RSA and RSH, 160 um each)
+  divide its Vgs, so shift = Vgs(MD) RSH / (RSA + RSH). The resistor corner drops out,
+  and Vgs(MD) follows the NMOS threshold of M2. Over tt and six hot and cold crossings
+  in the DC sweep, X now spans 0.38 to 0.58 V over corners and B, against 0.33 to 0.58 V
+  before.
+  Three attempts failed (scratch harness DC sweep and DC transfer):
+
+  - The diode alone, with no divider, put X at 0.25 to 0.35 V, with the DAC cascode in
+    triode at every corner.
+  - M2 at 3 to 5 um with a larger ratio made X move by 95 to 140 mV over B at 85 C and
+    1.7 V, because I1's output conductance moves M2's current with the output. HD3 went
+    to -48 to -56 dBc.
+  - MI1 and its reference MPD at L = 1 um flattened X over B and gave -66 to -71 dBc at
+    the hot crossings. The added output capacitance then raised the held error to 2.5
+    to 7.9 mV.
+
+  The crossings, at 47.66 MHz and -1 dBFS:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - ``sfdr`` before
+       - ``sfdr`` now
+       - ``function`` SINAD now
+     * - fs_85_1v7_low
+       - 49.3 dBc
+       - 53.60 dBc
+       - 54.53 dB
+     * - ss_85_1v7_low
+       - 51.6 dBc
+       - 55.84 dBc
+       - 56.54 dB
+     * - fs_85_1v7_high
+       - 55.3 dBc
+       - 52.87 dBc
+       - 53.57 dB
+     * - sf_m20_1v7_high
+       - not run
+       - 69.80 dBc
+       - 70.09 dB
+
+  The ``sfdr`` figures of the crossings are from commit e44e9cc and the ``function``
+  figures from fd1903e, which differ only in the DAC unit. At ss_hot ``sfdr`` fell from
+  57.42 to 55.66 dBc (fd1903e).
+  The window is still too narrow at 85 C and 1.7 V. The DAC cascode wants X above 0.43
+  to 0.48 V there, while M1 wants X low at the lowest B, and the smaller M2 lets X move
+  more with B. The DAC keeps less than its 50 mV at ff_85_1v9_high and sf_85_1v7_high
+  (0 mV on its cascode in the DC sweep). These crossings remain unmet after three attempts.
+- **Trim step below 0.70 mV.** With the smaller M2 the ``offset`` bench gave a trim step
+  of 0.696 mV at tt (commit e44e9cc). The DAC unit went from 1.47 to 1.58 um, which gave 0.731 mV
+  (``offset`` at tt, commit fd1903e). The trimmed offset of two mismatch samples was 0.005
+  and 0.153 mV there. The other six samples and corners were not rerun.
 
 Calibration
 -----------
@@ -116,6 +204,11 @@ Benches
   deck's log, and its ``shell`` and backquote commands cannot name ngspice's own process.
   The time of each run is therefore taken from its folder's file times, and signoff runs one
   single-threaded ngspice a core, so that wall time stands for CPU time.
+- **Crossed corners.** ``sweeps/crossed.toml`` holds the 32 crossings of the four skewed
+  MOS corners with both temperatures, both supply ends and both resistor and capacitor
+  corners, with the function, sfdr, settling, stress and stability benches. It has no
+  rows, so it gates nothing, and each run needs its own ``--out`` folder when several run
+  at once.
 - **Schematics.** The leaf schematics were first laid out by scratch scripts outside the
   repository, because every pin is joined by a label at its exact coordinate. They are
   edited as schematics from here on, and no generator is part of the project.
