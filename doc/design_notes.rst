@@ -106,9 +106,10 @@ Follower, trim DAC and bias
   The shift is now a ratio. MSH's 10 uA feeds a diode-connected nfet_01v8_lvt (MD,
   0.42/3 um) from node H to X, and two matched high_po legs (RSA and RSH, 160 um each)
   divide its Vgs, so shift = Vgs(MD) RSH / (RSA + RSH). The resistor corner drops out,
-  and Vgs(MD) follows the NMOS threshold of M2. Over tt and six hot and cold crossings
-  in the DC sweep, X now spans 0.38 to 0.58 V over corners and B, against 0.33 to 0.58 V
-  before.
+  and Vgs(MD) follows the NMOS threshold of M2. Over tt and all 32 crossings (scratch
+  harness DC sweep at commit fd1903e), X spans 0.37 to 0.57 V over corners and B, against
+  0.33 to 0.58 V before, and the low and high resistor corners of one crossing now differ
+  by less than 10 mV.
   Three attempts failed (scratch harness DC sweep and DC transfer):
 
   - The diode alone, with no divider, put X at 0.25 to 0.35 V, with the DAC cascode in
@@ -151,8 +152,10 @@ Follower, trim DAC and bias
   57.42 to 55.66 dBc (fd1903e).
   The window is still too narrow at 85 C and 1.7 V. The DAC cascode wants X above 0.43
   to 0.48 V there, while M1 wants X low at the lowest B, and the smaller M2 lets X move
-  more with B. The DAC keeps less than its 50 mV at ff_85_1v9_high and sf_85_1v7_high
-  (0 mV on its cascode in the DC sweep). These crossings remain unmet after three attempts.
+  more with B. The DAC cascode keeps less than its 50 mV at every 85 C crossing, down to
+  -17 mV at sf_85_1v9_high, and the lowest DAC unit keeps 14 to 46 mV at every corner, as
+  before, because vbnc sets that margin and X does not. These crossings remain unmet after
+  three attempts.
 - **Trim step below 0.70 mV.** With the smaller M2 the ``offset`` bench gave a trim step
   of 0.696 mV at tt (commit e44e9cc). The DAC unit went from 1.47 to 1.58 um, which gave 0.731 mV
   (``offset`` at tt, commit fd1903e). The trimmed offset of two mismatch samples was 0.005
