@@ -12,12 +12,42 @@ import re
 from pathlib import Path
 
 from deck import ROOT, BenchError, environment, finish, held_controls, run
-from stability import HELD_CORE, analog_copy, held_core, simulated_core
+from stability import HELD_CORE, analog_copy, follower_subckt, held_core, simulated_core
 
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITOR = 1e-12
 BAND = "dec 20 10k 20g"
-SHIFT_RESISTORS = ("xdut.xcore.xfp.xrsh", "xdut.xcore.xfn.xrsh")
+FOLLOWER_NETS = ("outp", "outn", "x_p", "x_n")
+
+
+def resistor_noise_name(words, path):
+    """The noise vector of a kit poly resistor; the fixed-width models wrap the generic one."""
+    model = [word for word in words[1:] if "=" not in word][-1].lower()
+    inner = ".x0" if model.endswith(("_0p35", "_0p69", "_1p41", "_2p85", "_5p73")) else ""
+    return f"onoise_total_r.{path}.{words[0].lower()}{inner}.rbody"
+
+
+def follower_resistors(core_lines, netlist_text):
+    """Noise vectors of the followers' poly resistors, in the schematic core or a flat extracted one."""
+    def is_resistor(words):
+        return words and words[0][0].lower() == "x" and any("__res_" in word.lower() for word in words)
+
+    names = []
+    instances = [line.split() for line in core_lines[1:-1]]
+    followers = [words[0].lower() for words in instances if words and words[-1].lower() == "fesk_ssf"]
+    if followers:
+        for words in (line.split() for line in follower_subckt(netlist_text)[1:-1]):
+            if is_resistor(words):
+                names += [resistor_noise_name(words, f"xdut.xcore.{follower}") for follower in followers]
+    else:
+        for words in instances:
+            nodes = [word.lower() for word in words[1:] if "=" not in word][:-1] if words else []
+            if is_resistor(words) and any(node in FOLLOWER_NETS or "xfp_" in node or "xfn_" in node
+                                          for node in nodes):
+                names.append(resistor_noise_name(words, "xdut.xcore"))
+    if not names:
+        raise BenchError("no poly resistor found in the followers")
+    return names
 
 
 def main():
@@ -26,12 +56,13 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
     netlist_text = netlist.read_text()
-    core, _ = held_core(simulated_core(netlist_text), netlist_text, probe=False)
+    core_lines = simulated_core(netlist_text)
+    core, _ = held_core(core_lines, netlist_text, probe=False)
+    resistors = follower_resistors(core_lines, netlist_text)
     (folder / f"{HELD_CORE}.spice").write_text(core)
     (folder / "fesk_analog.spice").write_text(
         analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist_text))
 
-    resistors = " ".join(f"onoise_total_r.{name}.rbody" for name in SHIFT_RESISTORS)
     deck = f"""Fesk noise: held-state .noise of the whole macro
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {netlist}
@@ -64,7 +95,7 @@ set num_threads=1
 set noisedetail
 noise v(outp,outn) vsp {BAND} 1
 setplot noise2
-print onoise_total {resistors}
+print onoise_total {" ".join(resistors)}
 .endc
 .end
 """
@@ -77,15 +108,15 @@ print onoise_total {resistors}
         return float(found[0])
 
     held = total("onoise_total")
-    shift = math.sqrt(sum(total(f"onoise_total_r.{name}.rbody") ** 2 for name in SHIFT_RESISTORS))
-    if not shift > 0:
-        raise BenchError("the follower's shift resistors show no noise, so the estimate is withheld")
+    poly = math.sqrt(sum(total(name) ** 2 for name in resistors))
+    if not poly > 0:
+        raise BenchError("the followers' poly resistors show no noise, so the estimate is withheld")
     sampled = math.sqrt(2 * BOLTZMANN * temperature / SAMPLING_CAPACITOR)
 
     print("estimate, not a periodic noise analysis: held-state .noise from 10 kHz to 20 GHz "
           "plus the sampled kT/C of both capacitors")
     print(f"held-state noise {held * 1e6:.1f} uVrms, sampled kT/C {sampled * 1e6:.1f} uVrms, "
-          f"shift resistors {shift * 1e6:.1f} uVrms")
+          f"follower poly resistors {poly * 1e6:.1f} uVrms")
     print(f"out_uvrms = {math.hypot(held, sampled) * 1e6:.2f}")
     return 0
 

@@ -802,8 +802,20 @@ def fake_noise_run(log):
 
 def noise_folder(tmp_path, monkeypatch):
     folder = macro_folder(tmp_path, monkeypatch, noise)
+    follower = FOLLOWER.replace(".ends fesk_ssf", "XRSH x g avss sky130_fd_pr__res_high_po w=0.35 l=160\n.ends fesk_ssf")
+    (folder / "cells.spice").write_text(BOOTSTRAP + follower)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return folder
+
+
+def test_noise_finds_the_follower_resistors_in_a_flat_core():
+    core = FLAT_CORE.replace("C1 b_p", "X11 xfp_g x_p avss sky130_fd_pr__res_high_po_0p35 l=160\n"
+                                       "X12 x_n xfn_xz avss sky130_fd_pr__res_high_po w=2 l=8.6\n"
+                                       "X13 xs1p_dummy phi1b avss sky130_fd_pr__res_high_po_0p35 l=2\nC1 b_p")
+    assert noise.follower_resistors(core.splitlines(), "") == [
+        "onoise_total_r.xdut.xcore.x11.x0.rbody", "onoise_total_r.xdut.xcore.x12.rbody"]
+    with pytest.raises(deck.BenchError, match="no poly resistor"):
+        noise.follower_resistors(FLAT_CORE.splitlines(), "")
 
 
 def test_noise_adds_the_sampled_ktc(tmp_path, monkeypatch, capsys):
@@ -816,7 +828,7 @@ def test_noise_adds_the_sampled_ktc(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 1e-12)
     assert f"out_uvrms = {math.hypot(2e-4, sampled) * 1e6:.2f}" in output
-    assert "shift resistors 20.0 uVrms" in output
+    assert "follower poly resistors 20.0 uVrms" in output
     assert "estimate" in output
 
 
