@@ -43,7 +43,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path}: no row, where and value columns")
         for number, line in enumerate(reader, start=2):
-            if not re.fullmatch(r"[\w.-]+", line["where"] or ""):
+            if not re.fullmatch(r"[\w.-]+( sample \d+)?", line["where"] or ""):
                 raise TableError(f"{path}:{number}: cannot read the corner {line['where']!r}")
             try:
                 value = float(line["value"])
@@ -92,6 +92,12 @@ def table(config, values, run):
             missing += value is None
             lines.append(f"     - {cell(value, bounds[row], targets.get(row))}")
     lines += ["", f"Runs that gave no value: {missing}.", ""]
+    samples = sorted((where, value) for (row, where), value in values.items() if row == "sfdr_mismatch")
+    if samples:
+        low = bounds["sfdr_mismatch"][0]
+        lines += ["SFDR with fixed-seed mismatch at the worst crossing (dBc):", ""]
+        lines += [f"- {where}: {cell(value, (low, None), None)}" for where, value in samples]
+        lines.append("")
     return "\n".join(lines)
 
 

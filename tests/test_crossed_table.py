@@ -23,6 +23,7 @@ def test_marks_misses_and_targets(tmp_path):
         "sfdr,ss_85_1v7_low,57.0,dBc,schematic",
         "settling,ss_85_1v7_low,1.9,mV,schematic",
         "settling,fs_85_1v7_low,1.2,mV,schematic",
+        "sfdr_mismatch,fs_85_1v7_high sample 2,53.1,dBc,schematic",
     ]))
     text = crossed_table.table(CONFIG, values, "a test run")
     rows = text.split("   * - ")
@@ -34,6 +35,7 @@ def test_marks_misses_and_targets(tmp_path):
     assert "- 57.0\n" in slow and "- 1.9 FAIL" in slow
     assert "a test run" in text
     assert f"Runs that gave no value: {32 * 7 - 5}." in text
+    assert "- fs_85_1v7_high sample 2: 53.1 FAIL" in text
 
 
 @pytest.mark.parametrize("line, message", [
