@@ -3,9 +3,13 @@
 set M1_W 200;   set M1_L 0.65;  set M1_NF 40;   set M1_DUMMIES 1
 set I1_W 380;   set I1_L 0.5;   set I1_NF 95;   set I1_ROWS 2
 set I2_W 180;   set I2_L 2;     set I2_NF 180;  set I2_ROWS 10
-set M2_W 12;    set M2_L 0.5;   set M2_NF 3
+set M2_W 6;     set M2_L 0.5;   set M2_NF 2
 set MSH_W 4;    set MSH_L 0.5;  set MSH_NF 1
-set RSH_W 0.35; set RSH_L 38
+set MD_W 0.42;  set MD_L 3;     set MD_NF 1
+set RSA_W 0.35; set RSA_L 160
+set RSH_W 0.35; set RSH_L 160
+set SHIFT_LEGS 8                ;# folds of RSA and of RSH
+set RZ_W 2;     set RZ_L 8.6
 set CSH_W 20;   set CSH_L 20
 set CC_W 40;    set CC_L 40
 
@@ -912,8 +916,51 @@ foreach count [split_rows $I2_NF $I2_ROWS] {
     }
     lappend i2_rows i2_$count
 }
-set rsh_box [kit_cell fesk_ssf_rsh res_high_po_0p35 [list w $RSH_W l $RSH_L guard 0]]
-set rsh_body [extent ppolyres]
+
+# RSA and RSH are one folded cell placed twice, so the ratio sees one shape.
+if {$RSA_W != $RSH_W || $RSA_L != $RSH_L} {error "RSA and RSH must be drawn alike"}
+if {$SHIFT_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
+# Magic extracts a fold as 0.4875 um shorter than its legs, and adds 0.16 um to the whole,
+# so the legs are drawn longer for the extracted L to be the schematic's.
+set leg_l [expr {round(($RSH_L - 0.16 + 0.4875 * ($SHIFT_LEGS - 1)) / $SHIFT_LEGS * 100.0) / 100.0}]
+set leg_box [kit_cell fesk_ssf_rs res_high_po_0p35 [list w $RSH_W l $leg_l nx $SHIFT_LEGS snake 1 guard 0]]
+lassign $leg_box lx1 ly1 lx2 ly2
+lassign [extent xpc] hx1 hy1 hx2 hy2
+# The folded PCell leaves its heads on local interconnect, so they get mcon and metal1 here.
+foreach x [list [expr {$hx1 + $RSH_W / 2.0}] [expr {$hx2 - $RSH_W / 2.0}]] {
+    rect viali [expr {$x - 0.095}] [expr {$hy1 + 0.09}] [expr {$x + 0.095}] [expr {$hy2 - 0.09}]
+    rect metal1 [expr {$x - 0.125}] [expr {$hy1 + 0.03}] [expr {$x + 0.125}] [expr {$hy2 - 0.03}]
+}
+save fesk_ssf_rs
+
+# end dummies
+# One straight leg as tall as the folded cell, drawn twice to find its l.
+lassign [kit_cell fesk_ssf_rsd res_high_po_0p35 [list w $RSH_W l $leg_l guard 0]] dx1 dy1 dx2 dy2
+set dummy_l [expr {$leg_l - ($dy2 - $dy1) + ($ly2 - $ly1)}]
+set dummy_box [kit_cell fesk_ssf_rsd res_high_po_0p35 [list w $RSH_W l $dummy_l guard 0]]
+lassign $dummy_box dx1 dy1 dx2 dy2
+set dummy_body [extent ppolyres]
+rect metal1 -0.125 [expr {$dy1 + 0.03}] 0.125 [expr {$dy2 - 0.03}]
+save fesk_ssf_rsd
+
+# The kit has no generic high_po generator. The 1p41 one draws any wider leg with the same rules.
+set rz_box [kit_cell fesk_ssf_rz res_high_po_1p41 [list w $RZ_W l $RZ_L guard 0]]
+set rz_body [extent ppolyres]
+
+# MD, diode-connected, its guard ring the substrate tap
+if {$MD_NF != 1} {error "MD is drawn as one finger"}
+kit_cell fesk_ssf_md nfet_01v8_lvt [list w $MD_W l $MD_L nf 1 guard 1 topc 0 botc 1]
+lassign [extent ndiffc] contact_x1 contact_y1 contact_x2 contact_y2
+lassign [extent polycont] poly_x1 poly_y1 poly_x2 poly_y2
+set md_source [expr {$contact_x1 + 0.085}]
+set md_drain [expr {$contact_x2 - 0.085}]
+set md_pin_y $contact_y2
+rect metal1 [expr {$poly_x2 - 0.2}] [expr {$poly_y1 - 0.03}] [expr {$md_drain + 0.145}] [expr {$contact_y2 + 0.06}]
+stack_metals $md_source $md_pin_y metal1 metal4
+stack_metals $md_drain $md_pin_y metal1 metal4
+save fesk_ssf_md
+set md_box [cell_box]
+
 set csh_box [kit_cell fesk_ssf_csh cap_mim_m3_1 [list w $CSH_W l $CSH_L]]
 set csh_plate [extent mimcap]
 set csh_strip [extent via3]
@@ -926,57 +973,89 @@ set pins {}                 ;# net, layer, x, y: ends that go to a trunk
 set base 1.5                ;# room under the rows for the b entry
 
 # SHIFT GROUP
-# MSH, RSH and CSH sit together in the left column, so the level shift can be
-# redrawn without moving the main column. Their nets leave on metal4.
+# CSH at the bottom of the left column, the shift legs above it with their heads
+# down, then MSH and MD. Nets leave on metal4, and h climbs a lane on the left.
 lassign $csh_box sx1 sy1 sx2 sy2
 set csh_x [expr {-$sx1}]
 set csh_y [expr {$base - $sy1}]
 put_cell fesk_ssf_csh $csh_x $csh_y
 set group_right [expr {$csh_x + $sx2}]
 set strip_x [expr {$csh_x + ([lindex $csh_strip 0] + [lindex $csh_strip 2]) / 2.0}]   ;# bottom plate strip
+set plate_mid [expr {$csh_x + ([lindex $csh_plate 0] + [lindex $csh_plate 2]) / 2.0}]
 set csh_top [expr {$csh_y + $sy2}]
+lappend pins [list x metal4 $strip_x [expr {$csh_top - 1.0}]]
 
-lassign $rsh_box rx1 ry1 rx2 ry2
-lassign $rsh_body bx1 by1 bx2 by2
-set rsh_x $csh_x
-set rsh_y [expr {$csh_top + 2.5 - $ry1}]
-put_cell fesk_ssf_rsh $rsh_x $rsh_y
-set head_bottom [expr {$rsh_y + ($ry1 + $by1) / 2.0}]
-set head_top [expr {$rsh_y + ($ry2 + $by2) / 2.0}]
-stack_metals $rsh_x $head_bottom metal1 metal4
-stack_metals $rsh_x $head_top metal1 metal4
+# shift legs
+# RSA left of RSH, both in one orientation and centred on the CSH plate, with a
+# dummy leg outside each at the PCell's own leg spacing.
+set leg_pitch [expr {$lx2 - $lx1 + 0.48}]
+set dummy_pitch [expr {($lx2 - $lx1 + $dx2 - $dx1) / 2.0 + 0.48}]
+set legs_y [expr {$csh_top + 2.5 - $ly1}]
+set rsa_x [expr {$plate_mid - $leg_pitch / 2.0}]
+set rsh_x [expr {$plate_mid + $leg_pitch / 2.0}]
+put_cell fesk_ssf_rs $rsa_x $legs_y
+put_cell fesk_ssf_rs $rsh_x $legs_y
+set dummy_y [expr {$legs_y + $ly1 - $dy1}]
+set dummies [list [expr {$rsa_x - $dummy_pitch}] [expr {$rsh_x + $dummy_pitch}]]
+foreach x $dummies {put_cell fesk_ssf_rsd $x $dummy_y}
 
-# x: RSH bottom head to the CSH bottom plate
-vwire metal4 $strip_x $csh_y $head_bottom 0.48
-hwire metal4 $rsh_x $strip_x $head_bottom 0.5
-lappend pins [list x metal4 $strip_x $head_bottom]
+# heads: h on the left, g joined in the middle, x on the right
+set head_y [expr {$legs_y + ($hy1 + $hy2) / 2.0}]
+set head_h [expr {$rsa_x + $hx1 + $RSH_W / 2.0}]
+set head_x [expr {$rsh_x + $hx2 - $RSH_W / 2.0}]
+rect metal1 [expr {$rsa_x + $hx2 - $RSH_W / 2.0 - 0.125}] [expr {$head_y - 0.3}] \
+    [expr {$rsh_x + $hx1 + $RSH_W / 2.0 + 0.125}] [expr {$head_y + 0.3}]
+foreach x [list $head_h $plate_mid $head_x] {stack_metals $x $head_y metal1 metal4}
+vwire metal4 $plate_mid [expr {$csh_top - 1.0}] $head_y 0.5
+lappend pins [list g metal4 $plate_mid [expr {$csh_top + 1.0}]]
+lappend pins [list x metal4 $head_x $head_y]
+set lane_x [expr {[lindex $dummies 0] + $dx1 - 1.0}]
+hwire metal4 $lane_x $head_h $head_y 0.5
 
-# g: CSH top plate up to the RSH top head
-set plate_x [expr {$csh_x + [lindex $csh_plate 0] + 1.0}]
-vwire metal4 $plate_x $csh_y $head_top 0.5
-hwire metal4 $plate_x $rsh_x $head_top 0.5
+# dummies to avss, over the top of the legs
+set dummy_tie_y [expr {$legs_y + $ly2 + 0.7}]
+foreach x $dummies {
+    set y [expr {$dummy_y + ($dy2 + [lindex $dummy_body 3]) / 2.0}]
+    stack_metals $x $y metal1 metal4
+    vwire metal4 $x $y $dummy_tie_y 0.5
+}
+hwire metal4 [lindex $dummies 0] [lindex $dummies 1] $dummy_tie_y 0.5
+lappend pins [list avss metal4 [lindex $dummies 0] $dummy_tie_y]
 
+# MSH, its drain down to the h join
 set msh [dict get $rows(msh)]
-set msh_x [expr {-[dict get $msh x1]}]
-set msh_y [expr {$rsh_y + $ry2 + $ROW_GAP - [dict get $msh y1]}]
+set column_x [expr {$lane_x + 0.8}]
+set join_y [expr {$dummy_tie_y + 1.0}]
+set msh_x [expr {$column_x - [dict get $msh x1]}]
+set msh_y [expr {$join_y + 1.0 - [dict get $msh y1]}]
 put_cell fesk_ssf_msh $msh_x $msh_y
 set msh_right [expr {$msh_x + [dict get $msh right]}]
 set drain_x [expr {$msh_right + 0.6}]
-foreach {key net offset} {drain g 0 source avdd 1.0 gate vbp 2.0} {
+foreach {key net offset} {drain h 0 source avdd 1.0 gate vbp 2.0} {
     set y [expr {$msh_y + [dict get $msh $key]}]
     set x [expr {$drain_x + $offset}]
     hwire metal2 $msh_right $x $y 0.48
     stack_metals $x $y metal2 metal4
-    if {$net eq "g"} {
-        vwire metal4 $x $head_top $y 0.5
-        hwire metal4 $rsh_x $x $head_top 0.5
-        lappend pins [list g metal4 $x $head_top]
+    if {$net eq "h"} {
+        vwire metal4 $x $join_y $y 0.5
+        hwire metal4 $lane_x $x $join_y 0.5
     } else {
         lappend pins [list $net metal4 $x $y]
     }
     set group_right [expr {max($group_right, $x + 0.3)}]
 }
-set group_top [expr {$msh_y + [dict get $msh y2]}]
+
+# MD above MSH, mirrored so that its drain faces the lane
+lassign $md_box mx1 my1 mx2 my2
+set md_x [expr {$column_x + $mx2}]
+set md_y [expr {$msh_y + [dict get $msh y2] + $ROW_GAP - $my1}]
+put_cell fesk_ssf_md $md_x $md_y h
+set pin_y [expr {$md_y + $md_pin_y}]
+vwire metal4 $lane_x $head_y $pin_y 0.5
+hwire metal4 $lane_x [expr {$md_x - $md_drain}] $pin_y 0.5
+lappend pins [list x metal4 [expr {$md_x - $md_source}] $pin_y]
+set group_right [expr {max($group_right, $md_x - $mx1)}]
+set group_top [expr {$md_y + $my2}]
 
 # MAIN COLUMN
 # M1 sits lowest, next to the b entry, in its own n-well on out. M2 keeps the
@@ -1021,8 +1100,19 @@ put_cell fesk_ssf_cc $cc_x $cc_y
 set column_right [expr {max($column_right, $cc_x + $cx2)}]
 set cc_top [expr {$cc_y + $cy2}]
 set top_plate_x [expr {$cc_x + [lindex $cc_plate 0] + 1.0}]
-vwire metal4 $top_plate_x $cc_y [expr {$cc_top + 1.0}] 0.5
-lappend pins [list x metal4 $top_plate_x [expr {$cc_top + 1.0}]]
+
+# RZ left of CC: xz from its lower head onto the top plate, x from its upper head
+lassign $rz_box zx1 zy1 zx2 zy2
+set rz_x [expr {$main_x - 2.0 - $zx2}]
+set rz_y [expr {$cc_y + $cy1 - $zy1}]
+put_cell fesk_ssf_rz $rz_x $rz_y
+set xz_y [expr {$rz_y + ($zy1 + [lindex $rz_body 1]) / 2.0}]
+set rz_top [expr {$rz_y + ($zy2 + [lindex $rz_body 3]) / 2.0}]
+stack_metals $rz_x $xz_y metal1 metal4
+stack_metals $rz_x $rz_top metal1 metal4
+hwire metal4 $rz_x $top_plate_x $xz_y 0.5
+vwire metal4 $rz_x $rz_top [expr {$cc_top + 1.0}] 0.5
+lappend pins [list x metal4 $rz_x [expr {$cc_top + 1.0}]]
 lappend pins [list avss metal4 [expr {$cc_x + ([lindex $cc_strip 0] + [lindex $cc_strip 2]) / 2.0}] $cc_y]
 set top [expr {$cc_top + 2.5}]
 
