@@ -42,6 +42,58 @@ Sampler
   exit S2 closed onto a B far from VCMI, which moved A by 0.36 V in 100 ps. The clock
   generator now keeps S2 and S3 closed in power-down (S1 stays open). The stress figure at
   ff_hot went from 2.041 to 1.936 V (``stress`` at ff_hot).
+- **phi1b lifted above avdd in the drawn core.** On the first extraction of fesk_core the
+  stress figure at ff_hot rose from 1.936 to 1.968 V, on MBP and MDS gate to source. The
+  waveforms show phi1b kicked 68 mV above avdd as phi1 rose, while bot stayed within 10 mV
+  of avss. phi1 and phi1b ran side by side on metal4 across the core, in the bootstrap
+  channels and on their risers, and coupled 27 fF. An avss shield now runs between the two
+  lines, an avdd track separates them in each channel, and the phi1b riser sits 4.5 um from
+  phi1's, which leaves 2.9 fF (``stress`` at ff_hot).
+- **Boosted gate below avss at a track start.** The same extraction put 1.913 V on MTG, top
+  to gate, at tt (1.841 V on the schematic) and 2.012 V at ff_m20_1v9_high (1.941 V). Each
+  drawn clock line carries about 80 fF of wire, so the phi1 and phi1b edges take about
+  200 ps instead of 100 ps, and ctl, with 26 fF of wire (8.8 fF of it beside the gate
+  track), fell late. Between MDS turning off and MTG turning on the gate floated, and phi1b
+  through MDS, ctl and the step of A at track start pulled it 0.1 V below avss. S1's gate
+  reached A only after the first 0.5 ns of a track (-0.04 V at tt). We made two changes:
+
+  - The gate and ctl tracks no longer neighbour each other (4.1 fF left), which gave
+    1.986 V at ff_m20_1v9_high.
+  - MDS's gate is fed from phi1b through RDS (18 kohm), so the discharge path stays on
+    until MTG conducts. MBP stays on phi1b. S1's gate now reaches A within 0.5 ns of a
+    track start (0.19 V at tt).
+
+  At hold entry the gate now falls about 80 ps later, after phi2 has opened B. SINAD at
+  ss_hot went from 58.2 to 57.1 dB (``function`` at ss_hot), and SFDR at ss_hot is
+  58.9 dBc (``sfdr`` at ss_hot, nominal run only).
+
+  Tried at ff_m20_1v9_high on the separated tracks and dropped: MCK at 1.0 and 1.2 um
+  (1.980 and 1.977 V, with top sagging 0.21 V below avdd), MIN at 8 um (no gain), MCP at
+  L = 1 um (1.997 V), MDS at 2 um (1.989 V), and MDS's gate on the dummy node (MDS then
+  saw 1.985 V at power-down entry, because the dummy node follows A). These figures come
+  from the ``stress`` deck rerun on a hand-edited copy of the extraction, so they are not
+  sign-off figures.
+- **Top sagging at a track start.** The drawn wiring adds about 34 fF to the boosted gate,
+  and the charge it draws from top before MIN lifts bot let top fall 0.204 V below avdd at
+  tt, which forward-biased MRC's avdd side into its well. MRC is now 16 um in two fingers.
+
+The stress figure on the extracted core, before and after these changes:
+
+=================  ===========================  ===========================
+Corner             Before                       After
+=================  ===========================  ===========================
+tt                 1.913 V, MTG top to gate     1.845 V, MCP ctl to gate
+ff_hot             1.968 V, MBP phi1b to avss   1.940 V, MTG ctl to gate
+ff_85_1v9_high     1.973 V, MDC mid to avdd     1.940 V, MCP ctl to gate
+ff_m20_1v9_high    2.012 V, MTG top to gate     1.944 V, MTG ctl to gate
+=================  ===========================  ===========================
+
+The limit is now set by ctl, which phi1 lifts 40 to 45 mV above avdd through MCU before MCK
+pulls it down, while the gate is still at avss. The schematic shows the same 1.941 V at
+ff_m20_1v9_high. The least junction margin is MRC's avdd side at a track start, forward by
+0.190 V at ff_m20_1v9_high and 0.188 V at tt against the 0.2 V limit. The crossed corners
+were run from a copy of ``sweeps/crossed.toml`` that simulates the extracted core, because
+that sweep's stress bench finds no fesk_core in its schematic netlist.
 
 Follower, trim DAC and bias
 ---------------------------

@@ -263,9 +263,10 @@ device mdc sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
 device mds sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
 device mtg sky130_fd_pr__pfet_01v8_lvt {w 5 l 0.35 nf 2}
 device mcp sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1}
-device mrc sky130_fd_pr__pfet_01v8 {w 10 l 0.15 nf 1}
+device mrc sky130_fd_pr__pfet_01v8 {w 8 l 0.15 nf 2}
 device mcu sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1}
 device rdm sky130_fd_pr__res_high_po_0p35 {w 0.35 l 2}
+device rds sky130_fd_pr__res_high_po_0p35 {w 0.35 l 17}
 device cb sky130_fd_pr__cap_mim_m3_1 {w 14 l 14}
 device cbot sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
 device unit sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
@@ -283,7 +284,7 @@ set avdd_y 38.2
 set avss_y 39.6
 set atrunk 43.5
 set phi1_y -52.0
-set phi1b_y -53.5
+set phi1b_y -54.0
 set bottom_edge -55.0
 set array_pitch_x 14.2
 set array_pitch_y 13.0
@@ -440,6 +441,9 @@ wire m4 0.5 -130.0 -47.0 130.0 -47.0
 wire m4 0.5 -130.0 -48.5 130.0 -48.5
 wire m4 0.5 -130.0 $phi1_y 130.0 $phi1_y
 wire m4 0.5 -130.0 $phi1b_y 130.0 $phi1b_y
+# avss shield between phi1 and phi1b, which otherwise couple 27 fF along the cell
+set shield_y [expr {($phi1_y + $phi1b_y)/2.}]
+wire m4 0.3 -130.0 $shield_y 130.0 $shield_y
 set side 1
 label_at vcmi metal4 0.0 -44.0
 label_at phi2 metal4 0.0 -45.5
@@ -460,9 +464,10 @@ foreach sign {-1 1} {
     wire m3 0.5 129.0 $avdd_y 129.0 -48.5
     stack 129.0 $avdd_y 3 4
     stack 129.0 -48.5 3 4
-    wire m3 0.5 127.5 $avss_y 127.5 -47.0
+    wire m3 0.5 127.5 $avss_y 127.5 $shield_y
     stack 127.5 $avss_y 3 4
     stack 127.5 -47.0 3 4
+    stack 127.5 $shield_y 3 4
 }
 
 # BOOTSTRAPPED SWITCHES
@@ -471,9 +476,11 @@ foreach sign {-1 1} {
 # nets (gate, top) stay outside the B trunks and never come near the other side's A.
 # NMOS drop up to their own channel and PMOS and capacitors down to theirs, so no riser of one
 # row can meet a riser of the other; the channels are joined at the outer end.
+# gate and ctl move in opposite directions at a track start, and so do phi1 and phi1b, so a
+# quiet track sits between each pair.
 set tracks {
-    n {bot -3.5 gate -2.5 ctl -1.5 mid -0.5 dummy 0.5 in 1.5 avss 2.5 avdd 3.5 phi1 4.5 phi1b 5.5 out 6.5}
-    p {top 9.5 gate 10.5 ctl 11.5 avdd 12.5 phi1 13.5 bot 14.5 avss 15.5}
+    n {delayed -4.5 bot -3.5 gate -2.5 avss -1.5 ctl -0.5 dummy 0.5 in 1.5 mid 2.5 phi1 3.5 avdd 4.5 phi1b 5.5 out 6.5}
+    p {top 9.5 gate 10.5 avdd 11.5 ctl 12.5 avss 13.5 phi1 14.5 bot 15.5}
 }
 set channel n
 
@@ -527,6 +534,8 @@ proc bootstrap {sign inport} {
     lassign [chain {ms1 min mch mck} [expr {$end-1.6+$grow+6.4+$grow}] 1.6 pwell] xbot end
     lassign [chain {mdc} [expr {$end-1.6+$grow+6.4+$grow}] 1.6 pwell] xmid end
     lassign [chain {mds mbp rdm} [expr {$end-1.6+$grow+3.0}] 1.6 pwell] xsub end
+    # 3 um between the resistors, for the risers beside each
+    lassign [chain {rds} [expr {$end+1.4}] 1.6 pwell] xrds end
     foreach names {{mdm} {ms1 min mch mck} {mdc}} centres [list $xout $xbot $xmid] {
         lassign [well_box $names $centres $ny $grow] x1 y1 x2 y2
         isolate $x1 $y1 $x2 $y2
@@ -568,29 +577,35 @@ proc bootstrap {sign inport} {
     set mds [mos mds [lindex $xsub 0] $ny]
     hookup avss [dict get $mds E]
     hookup mid [dict get $mds O]
-    hookup phi1b [dict get $mds G]
+    hookup delayed [dict get $mds G]
     set mbp [mos mbp [lindex $xsub 1] $ny]
     hookup avss [dict get $mbp E]
     hookup bot [dict get $mbp O]
     hookup phi1b [dict get $mbp G]
 
-    # dummy gate resistor: top end to MDM's gate, bottom end to phi1b, guard ring to avss
-    set rx [lindex $xsub 2]
-    place rdm $rx $ny
-    lassign [bbox rdm xpolycontact] a b c d
-    stack $rx [expr {$ny+$d-0.3}] 1 3
-    hookup dummy [list $rx [expr {$ny+$d-0.3}]]
-    stack $rx [expr {$ny+$b+0.3}] 1 2
-    wire m2 0.35 $rx [expr {$ny+$b+0.3}] [expr {$rx+1.5}] [expr {$ny+$b+0.3}]
-    stack [expr {$rx+1.5}] [expr {$ny+$b+0.3}] 2 3
-    hookup phi1b [list [expr {$rx+1.5}] [expr {$ny+$b+0.3}]]
-    set ring [lindex [lsort -real -index 0 [dict get $pin(rdm) psubdiffcont]] 0]
-    set ringx [expr {$rx + ([lindex $ring 0]+[lindex $ring 2])/2.}]
-    set ringy [expr {$ny + 2.5}]
-    stack $ringx $ringy 0 2
-    wire m2 0.35 $ringx $ringy [expr {$rx-1.5}] $ringy
-    stack [expr {$rx-1.5}] $ringy 2 3
-    hookup avss [list [expr {$rx-1.5}] $ringy]
+    # Gate resistors: top end to MDM's gate (RDM) or MDS's gate (RDS), bottom end to phi1b,
+    # guard ring to avss. RDS hangs below the row with its top level with RDM's.
+    lassign [bbox rdm pwell] a b c top_rdm
+    lassign [bbox rds pwell] a b c top_rds
+    set xs [list [lindex $xsub 2] [lindex $xrds 0]]
+    set ys [list $ny [expr {$ny + $top_rdm - $top_rds}]]
+    foreach name {rdm rds} rx $xs ry $ys net {dummy delayed} {
+        place $name $rx $ry
+        lassign [bbox $name xpolycontact] a b c d
+        stack $rx [expr {$ry+$d-0.3}] 1 3
+        hookup $net [list $rx [expr {$ry+$d-0.3}]]
+        stack $rx [expr {$ry+$b+0.3}] 1 2
+        wire m2 0.35 $rx [expr {$ry+$b+0.3}] [expr {$rx+1.5}] [expr {$ry+$b+0.3}]
+        stack [expr {$rx+1.5}] [expr {$ry+$b+0.3}] 2 3
+        hookup phi1b [list [expr {$rx+1.5}] [expr {$ry+$b+0.3}]]
+        set ring [lindex [lsort -real -index 0 [dict get $pin($name) psubdiffcont]] 0]
+        set ringx [expr {$rx + ([lindex $ring 0]+[lindex $ring 2])/2.}]
+        set ringy [expr {$ry + 2.5}]
+        stack $ringx $ringy 0 2
+        wire m2 0.35 $ringx $ringy [expr {$rx-1.5}] $ringy
+        stack [expr {$rx-1.5}] $ringy 2 3
+        hookup avss [list [expr {$rx-1.5}] $ringy]
+    }
 
     # Upper row: the boost capacitor over S1, then the PMOS (MTG and MRC on the top well, MCP
     # and MCU on avdd, every well 18 um clear of the deep n-wells), then the bottom-plate capacitor.
@@ -639,7 +654,7 @@ proc bootstrap {sign inport} {
     set xmax 0
     dict for {key xs} $taps { foreach x $xs { set xmax [expr {max($xmax,$x)}] } }
     set joint [expr {$xmax + 1.5}]
-    foreach net {gate ctl avdd phi1 bot avss} {
+    foreach net {gate avdd ctl avss phi1 bot} {
         set yn [dict get [dict get $tracks n] $net]
         set yp [dict get [dict get $tracks p] $net]
         wire m3 0.4 $joint $yn $joint $yp
@@ -658,7 +673,7 @@ proc bootstrap {sign inport} {
     wire m3 0.5 $inx [track in] $inx $bottom_edge
     stack $inx [track in] 3 4
     label_at $inport metal3 $inx [expr {$bottom_edge+0.3}]
-    foreach {net x y} [list avdd 129.0 $avdd_y avss 127.5 $avss_y phi1 125.5 $phi1_y phi1b 124.0 $phi1b_y] {
+    foreach {net x y} [list avdd 129.0 $avdd_y avss 127.5 $avss_y phi1 125.5 $phi1_y phi1b 121.0 $phi1b_y] {
         dict lappend taps "n $net" $x
         stack $x [track $net] 3 4
         if {$net eq "phi1" || $net eq "phi1b"} {

@@ -184,9 +184,9 @@ C {lab_pin.sym} 420 330 0 0 {name=l35 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 420 300 0 0 {name=l36 sig_type=std_logic lab=avdd}
 T {turns MTG off in hold, low Vt so it starts early in the gate fall. Only its gate sees the boost, so the well stays on avdd} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MRC
-W=10
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,7 +201,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l37 sig_type=std_logic lab=top}
 C {lab_pin.sym} 780 300 0 1 {name=l38 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 330 0 0 {name=l39 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 820 300 0 0 {name=l40 sig_type=std_logic lab=top}
-T {recharges the boost capacitor in hold, well on top. Its avdd side forward-biases if top falls 0.2 V below avdd, which MCU and MBP prevent} 860 280 0 0 0.2 0.2 {}
+T {recharges the boost capacitor in hold, well on top. Its avdd side forward-biases if top falls 0.2 V below avdd, which MCU and MBP prevent at hold entry. 16 um because the drawn gate wiring draws more charge from top at a track start, and 10 um let top sag 0.2 V there} 860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MDC
 W=4
 L=0.15
@@ -236,10 +236,20 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 270 0 0 {name=l45 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1580 300 0 1 {name=l46 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1580 300 0 1 {name=l46 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 1620 330 0 0 {name=l47 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 300 0 0 {name=l48 sig_type=std_logic lab=avss}
 T {gate discharge, sets the fall of the gate at sampling} 1660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RDS
+W=0.35
+L=17
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 270 0 0 {name=l73 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 2000 330 0 0 {name=l74 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 1980 300 0 1 {name=l75 sig_type=std_logic lab=avss}
+T {about 18 kohm, near 100 ps with the MDS gate. Holds the gate discharge on until MTG conducts at a track start, where the drawn phi1 and phi1b edges are twice as slow as the schematic's and the floating gate fell 80 mV below avss} 2040 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MCU
 W=2
 L=0.15
