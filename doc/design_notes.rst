@@ -65,7 +65,8 @@ Sampler
 
   At hold entry the gate now falls about 80 ps later, after phi2 has opened B. SINAD at
   ss_hot went from 58.2 to 57.1 dB (``function`` at ss_hot), and SFDR at ss_hot is
-  58.9 dBc (``sfdr`` at ss_hot, nominal run only).
+  58.9 dBc (``sfdr`` at ss_hot, nominal run only). Wake-up is 0.709 us (``wakeup``
+  at ss_hot) and power at 4.14 mW (``power`` at tt).
 
   Tried at ff_m20_1v9_high on the separated tracks and dropped: MCK at 1.0 and 1.2 um
   (1.980 and 1.977 V, with top sagging 0.21 V below avdd), MIN at 8 um (no gain), MCP at
