@@ -40,14 +40,16 @@ def bench_time(folder):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: run_time.py build/signoff/NAME/spec", file=sys.stderr)
+    if len(sys.argv) < 2:
+        print("usage: run_time.py build/signoff/NAME/spec [...]", file=sys.stderr)
         return 2
-    spec = Path(sys.argv[1])
-    benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
-    if not benches:
-        print(f"run_time: no bench folders in {spec}", file=sys.stderr)
-        return 1
+    benches = []
+    for spec in map(Path, sys.argv[1:]):
+        found = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
+        if not found:
+            print(f"run_time: no bench folders in {spec}", file=sys.stderr)
+            return 1
+        benches += found
 
     print("Each run is one ngspice on one core, so its wall time stands for its CPU time.")
     print(f"{'bench':<12} {'runs':>5} {'seconds':>9} {'s/us':>9}")

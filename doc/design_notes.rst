@@ -93,8 +93,8 @@ The limit is now set by ctl, which phi1 lifts 40 to 45 mV above avdd through MCU
 pulls it down, while the gate is still at avss. The schematic shows the same 1.941 V at
 ff_m20_1v9_high. The least junction margin is MRC's avdd side at a track start, forward by
 0.190 V at ff_m20_1v9_high and 0.188 V at tt against the 0.2 V limit. The crossed corners
-were run from a copy of ``sweeps/crossed.toml`` that simulates the extracted core, because
-that sweep's stress bench finds no fesk_core in its schematic netlist.
+were run from a scratch copy of ``sweeps/crossed.toml`` that simulates the extracted core;
+the sweep itself now does so too.
 
 Follower, trim DAC and bias
 ---------------------------
@@ -213,6 +213,42 @@ Follower, trim DAC and bias
   of 0.696 mV at tt (commit e44e9cc). The DAC unit went from 1.47 to 1.58 um, which gave 0.731 mV
   (``offset`` at tt, commit fd1903e). The trimmed offset of two mismatch samples was 0.005
   and 0.153 mV there. The other six samples and corners were not rerun.
+
+Drawn core
+----------
+
+The switches, the sampling capacitors, the plate switches and both followers are drawn as
+one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
+
+- **Fingers extracted one by one.** Magic extracts every finger as a device of its own, so
+  one follower came back as 324 devices against 8 in its schematic. Written as 1 um fingers,
+  the kit's models also give a different current than for the schematic's total width with
+  nf: a follower alone at tt had out 21.6 mV low and X 57.7 mV high against its schematic
+  (DC operating point, scratch deck). ``layout/merge_fingers.py`` joins parallel fingers into
+  one device with nf and drops devices whose terminals all sit on one net, which put the
+  same follower within 3 mV of its schematic and cut a short transient from 21.1 to 0.17 s.
+  The core extracts as 64 devices against 68 in its schematic.
+- **Substrate on a p-well in our own extraction.** A first extraction of our own, run in
+  Magic on the hierarchical layout, named the n-side switch's isolated p-well as the
+  substrate and hung every substrate capacitance on it. That p-well then discharged over
+  50 ns instead of 2 ns, and A's common mode drifted 0.26 V during a 50 ns hold
+  (``settling`` at tt gave 52.6 mV). The merge now starts from Magic's flat extraction as
+  signoff writes it, which keeps the substrate on avss and the schematic's net names.
+- **Folded shift resistors.** RSA and RSH are 160 um legs folded eight times by the kit's
+  generator. Magic extracts 0.4875 um less for each fold, so the first draw extracted as
+  156.75 um and failed LVS. The script now sizes each leg for an extracted 160.03 um.
+- **B parasitics above budget.** Each B carries 135.6 fF (b_p) and 136.9 fF (b_n) of wiring
+  against a 60 fF budget. 48.7 fF of it is to its own A and adds to Cs, but 30 fF to avss,
+  19.5 fF from B to B inside the common-centroid array and 10.5 fF to X load the held
+  charge. The held gain fell from 0.928 on the schematic to 0.859 on the extraction
+  (``core_gain`` at tt in ``signoff/fesk_core.toml``, against its 0.90 limit). The smaller
+  swing at B also lowered the distortion: ``sfdr`` at ss_hot gave 65.6 dBc nominal and
+  62.8 to 68.1 dBc over 8 mismatch samples, against 55.7 dBc on the schematic.
+- **Clock lines slower than estimated.** Each drawn clock line inside the core carries about
+  80 fF, where the schematic estimate was 30 fF, and the phi1 and phi1b edges take about
+  200 ps. The bootstrap entries in the Sampler section give the consequences.
+- **CPU time.** ``function`` at tt took 51 s of CPU for 0.44 us on the extracted core, 46 s
+  on the schematic (idle machine, one run each).
 
 Calibration
 -----------

@@ -126,14 +126,20 @@ covers it. "Not yet run" means that no run covers the case yet.
        the same point 51.6 dBc, and fs, 85 C, 1.7 V, high 55.3 dBc. The follower's shift
        was the bench current through a poly resistor, so it moved with the resistor
        corner, which the locked corners pair only with the fast corner.
-     - The shift holds its window over every resistor corner against every MOS corner.
-     - PENDING_F1
+     - The shift is the Vgs of a diode-connected nfet_01v8_lvt divided by two matched
+       high_po legs, so the resistor corner drops out and the shift follows M2's threshold.
+     - ``make crossed``: function, sfdr and each block's shortest bench at the 32
+       crossings, with the table in the design documentation. Crossings still below a
+       limit are listed as pending with their figures.
    * - F2
      - high
      - At tt a 166 mV held step overshot by 15 mV at 3 ns and was still 8.4 mV high
        4.5 ns into hold, where the next stage samples (9.7 mV at ss_hot, 10.6 mV at
        ff_hot). The held loop showed 69 degrees, so the ring came through the floating B.
-     - PENDING_F2
+     - The error was differential: the falling side's M1 pushed the load's charge into X,
+       and the loop removed it through its slow gm2/CC pole. A 1.6 kohm high_po resistor in
+       series with CC damps the step, and M2 is halved so that the loop's noise band stays
+       narrow.
      - Project row ``settling``: full-scale steps of both signs, error 4.5 ns into hold
        against the end of a 50 ns hold, at most 1.75 mV at every locked corner.
    * - F3
@@ -159,21 +165,23 @@ covers it. "Not yet run" means that no run covers the case yet.
      - In hold B floats, so M1's gate capacitance stretches the held response by
        (1 + Cgs1/C_B). C_B is about 1.1 pF differentially and 0.1 to 0.2 pF in common
        mode, so a 0.6 ns loop needs 4.6 to 8.3 ns to reach 1.75 mV.
-     - PENDING_G1
+     - Checked and not the cause here: M1 at half its width left the error at 22 mV. The
+       fix of F2 applies.
      - Project row ``settling``. The ``stability`` bench still opens the loop with B
        floating on Cs.
    * - G2
      - high
      - The high_po spread is 12.5% (14 to 16% for the fixed-width model) plus -2% at
        -20 C and +3% at 85 C, so a 0.30 V shift spans 0.25 to 0.36 V.
-     - PENDING_G2
+     - As F1: the shift is a ratio of matched high_po legs times an NMOS Vgs.
      - ``make crossed`` at every crossing.
    * - G3
      - high
      - M1's n-well is on the output and I1's on avdd, so interleaving them shorts the
        output to avdd and fails LVS, and tying M1's well to avdd brings back body effect.
      - Each M1 sits alone in its own well with end dummies, I1 in an avdd well.
-     - LVS of the drawn core. PENDING_G3
+     - LVS of the drawn core in ``signoff/fesk_core.toml``. Each M1 sits in its own n-well
+       on its output with its end dummies, and I1 in an avdd well.
    * - G4
      - medium
      - At ff, 85 C, 1.9 V with high capacitance the MIM boost capacitor rises 11.5%

@@ -58,6 +58,19 @@ def test_run_without_output_fails(tmp_path, capsys, monkeypatch):
 def test_missing_folder_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["run_time.py", str(tmp_path / "none")])
     assert run_time.main() == 1
+    run_folder(tmp_path / "one", "power", "tt", {"run.sp": ".tran 50p 300n\n", "run.log": "x"}, 0.0, 30.0)
+    monkeypatch.setattr(sys, "argv", ["run_time.py", str(tmp_path / "one"), str(tmp_path / "none")])
+    assert run_time.main() == 1
+
+
+def test_totals_add_over_configurations(tmp_path, capsys, monkeypatch):
+    run_folder(tmp_path / "whole", "power", "tt", {"run.sp": ".tran 50p 300n\n", "run.log": "x"}, 0.0, 30.0)
+    run_folder(tmp_path / "core", "core_gain", "tt", {"run.sp": ".tran 50p 200n\n", "run.log": "x"}, 0.0, 20.0)
+    monkeypatch.setattr(sys, "argv", ["run_time.py", str(tmp_path / "whole"), str(tmp_path / "core")])
+    assert run_time.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in lines[2:]] == ["power", "core_gain", "all"]
+    assert lines[-1].split() == ["all", "50.0"]
 
 
 def test_stop_times():

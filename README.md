@@ -67,18 +67,21 @@ busy in that CI run. `make test` prints the time of every bench.
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with XSPICE and d_cosim, xschem, Verilator, the sky130A PDK under `$PDK_ROOT`, and Python 3 with
-numpy and pytest. `signoff` judges the benches against the specification. The last line it prints
+with XSPICE and d_cosim, xschem, Verilator, Magic, netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` judges the benches against the specification. The last line it prints
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the list in `signoff/pending`.
 
 ```
+make layout     # draw the core in Magic and extract it, fingers joined into nf devices
 make typical    # build, then every bench at the typical corner, printing its figures
-make test       # build, then the tests: pytest and signoff run signoff/fesk.toml
+make test       # build, then the tests: pytest and signoff on both configurations
+make crossed    # outside CI: every bench that a block needs at the 32 crossed corners
 ```
 
 `.ci/run` installs what it needs and runs `make test` in a fresh clone. `make test` also prints
-the time that each bench took.
+the time that each bench took. `make crossed` writes its table to `doc/crossed_corners.rst`,
+failures included, and fails when a crossing misses a limit.
 
 ## Ports
 
@@ -98,9 +101,12 @@ the time that each bench took.
 | folder | content |
 | --- | --- |
 | `xschem/` | leaf cells: fesk_bootstrap, fesk_samplecap, fesk_plate_switch, fesk_ssf, fesk_trimdac, fesk_strongarm, fesk_clockgen, fesk_bias |
-| `spice/` | fesk_core and fesk_analog, with the estimated wire loads |
+| `spice/` | fesk_core, and fesk_analog with the estimated loads of the wires outside the core |
+| `layout/` | the core's layout script, the extraction configuration and the finger merge |
 | `rtl/` | fesk_cal and its d_cosim wrapper |
 | `benches/` | one ngspice deck or command bench for each row |
 | `fesk/` | measurement code (spectrum, waveform sampling), installed with `pip install .` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the whole front end, and the drawn core), the locked limits and the pending list |
+| `sweeps/` | the crossed-corner sweep and its table writer |
+| `tests/` | pytest tests, and in `tests/cases/` the patches of the planted faults |
+| `doc/` | design review, design notes and the crossed-corner table |
