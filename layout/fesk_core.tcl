@@ -340,20 +340,35 @@ stack 0.0 [expr {$ring_y+1.2}] 3 4
 wire m3 0.5 0.0 [expr {$ring_y+1.2}] 0.0 $avss_y
 stack 0.0 $avss_y 3 4
 
-# B straps on metal5 over rows 1 and 2; each side's straps are the other's turned through
-# 180 degrees, and both trunks are mirror images with equal length.
+# B straps on metal5. Each leaves its trunk along a gap between unit rows and drops onto its own
+# units, so no strap crosses a plate of the other B or of a dummy. The middle gap carries one lane
+# from each side, so the second inner unit is joined over the plates. Each side's straps are the
+# other's turned through 180 degrees, and both trunks are mirror images with equal length.
 set btrunk 45.5
-set bstrap {p 1 10.0 {1 4} n 1 3.0 {2 3} p 2 -3.0 {2 3} n 2 -10.0 {1 4}}
+set bstrap {
+    p 13.0 10.0 {1 0.0 4 0.0}
+    p 0.0 -3.0 {2 -4.0 3 0.0}
+    n 0.0 3.0 {3 4.0 2 0.0}
+    n -13.0 -10.0 {4 0.0 1 0.0}
+}
 set trunk_bottom -34.0
-foreach {net row yy cols} $bstrap {
+foreach {net lane row units} $bstrap {
     set sign [expr {$net eq "p" ? -1 : 1}]
-    set reach 0
-    foreach col $cols {
-        set ux [expr {($col-2.5)*$array_pitch_x}]
-        stack [expr {$ux+$capcx}] $yy 4 5
-        set reach [expr {max($reach, abs($ux+$capcx) + 0.8)}]
+    set xs {}
+    foreach {col offset} $units {
+        set vx [expr {($col-2.5)*$array_pitch_x + $capcx + $offset}]
+        stack $vx $row 4 5
+        lappend xs $vx
     }
-    wire m5 1.6 [expr {$sign*$btrunk}] $yy [expr {-$sign*$reach}] $yy
+    if {$lane == 0.0} {
+        set end [lindex $xs 0]
+        wire m5 1.6 $end $lane $end $row
+        wire m5 1.6 $end $row [lindex $xs 1] $row
+    } else {
+        set end [lindex $xs end]
+        foreach vx $xs { wire m5 1.6 $vx $lane $vx $row }
+    }
+    wire m5 1.6 [expr {$sign*$btrunk}] $lane $end $lane
 }
 foreach sign {-1 1} {
     wire m5 2.0 [expr {$sign*$btrunk}] $trunk_bottom [expr {$sign*$btrunk}] [expr {$top_edge-1.0}]
