@@ -10,7 +10,7 @@ from deck import (HELD_AT, LSB, PERIOD, BenchError, calibration_logic, code_of, 
 from fesk.waveform import read_wrdata
 
 RELEASE = 20.5e-9
-STOP = 0.86e-6
+STOP = 0.84e-6
 CONTROLS = ["park", "ready", "sat"] + [f"t{bit}" for bit in range(6)]
 
 ZERO_INPUT = """* INPUT: BOTH SIDES AT THE COMMON MODE THROUGH 50 OHM

@@ -214,6 +214,29 @@ Follower, trim DAC and bias
   (``offset`` at tt, commit fd1903e). The trimmed offset of two mismatch samples was 0.005
   and 0.153 mV there. The other six samples and corners were not rerun.
 
+- **Crossed corners on the drawn core.** ``make crossed`` at a76b429 (table in
+  ``doc/crossed_corners.rst``) ran every bench that a block needs at the 32 crossings on
+  the extracted core. SFDR is at least 57.97 dBc (fs_85_1v7_low) and SINAD at least 57.08 dB
+  (same crossing), so every crossing meets the 56 dBc and 52 dB targets. Four fixed-seed
+  samples at fs_85_1v7_high, the worst crossing on the schematic, gave 60.1 to 62.2 dBc.
+  The trimmed offset, power-down current, phase margin and stress meet their limits at
+  every crossing, stress by 0.5 mV at fs_m20_1v9_high (1.9495 V). Settling misses at 16
+  crossings (next entry). The tree was marked dirty because the design notes and the
+  offset bench's stop time were edited while the sweep ran, after its offset runs had
+  finished.
+- **Held response ringing on the extracted core.** On the drawn core the held output rings
+  with a period of about 3 ns, and at ss_hot the sampling instant falls in a dip: 2.53 mV
+  against 1.75 mV (``settling`` at ss_hot, after the B straps were rerouted), where the
+  schematic gave 0.59 mV. The other locked corners give 0.87 to 1.51 mV, and ``make
+  crossed`` found 16 of the 32 crossings above 1.75 mV. As a second attempt, RZ was swept
+  on the extracted netlist with the deck of that sweep (signoff's ngspice compatibility
+  mode, one run each). At ss_hot it gave 3.20, 0.47, 1.27, 2.47, 4.32, 5.96 and 7.08 mV
+  for a length of 4, 6, 7, 8.6, 11, 14 and 17 um. At 6 um ff_hot rose from 0.88 to
+  3.92 mV and fs_85_1v7_low from 2.80 to 6.02 mV. RZ moves with the resistor corner, so it
+  sets where the ring falls rather than how fast it dies, and no single value serves every
+  corner. The loop needs more damping in the held state on the drawn core, and the row
+  stays unmet.
+
 Drawn core
 ----------
 
@@ -237,13 +260,27 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
 - **Folded shift resistors.** RSA and RSH are 160 um legs folded eight times by the kit's
   generator. Magic extracts 0.4875 um less for each fold, so the first draw extracted as
   156.75 um and failed LVS. The script now sizes each leg for an extracted 160.03 um.
-- **B parasitics above budget.** Each B carries 135.6 fF (b_p) and 136.9 fF (b_n) of wiring
-  against a 60 fF budget. 48.7 fF of it is to its own A and adds to Cs, but 30 fF to avss,
-  19.5 fF from B to B inside the common-centroid array and 10.5 fF to X load the held
-  charge. The held gain fell from 0.928 on the schematic to 0.859 on the extraction
-  (``core_gain`` at tt in ``signoff/fesk_core.toml``, against its 0.90 limit). The smaller
-  swing at B also lowered the distortion: ``sfdr`` at ss_hot gave 65.6 dBc nominal and
-  62.8 to 68.1 dBc over 8 mismatch samples, against 55.7 dBc on the schematic.
+- **B parasitics above budget.** On the first draw each B carried 135.6 fF (b_p) and
+  136.9 fF (b_n) of wiring against a 60 fF budget. 48.7 fF of it is to its own A and adds to
+  Cs, and 19 fF is to its own follower's output, which follows B. The rest divides the held
+  charge: 30 fF to avss, 19.5 fF from B to B and 10.5 fF to X. The held gain fell from 0.927
+  on the schematic to 0.859 on the extraction (``core_gain`` at tt), against the row's 0.90.
+  Extracting the halves alone, with the B metal cut into labelled pieces, placed the causes:
+
+  - B to B: each metal5 strap ran along its row and crossed the top plates of three units
+    of the other B.
+  - B to avss: about 26 fF in the sampler (the 2 um trunks, the S2 drain line and the strap
+    over a dummy unit).
+  - B to X: M1's drain metal1 beside its gate poly, inside the device cell.
+
+  The straps now run in the gaps between the unit rows and drop onto their own units, which
+  cut B to B to 7.1 fF and raised B to avss to 34.2 fF (b_p). ``core_gain`` went to 0.875 at
+  tt, 0.883 at ss_cold and 0.865 at ff_hot. This is the first attempt, and the row stays
+  unmet. The next steps are a metal4 bridge between the diagonal units so that no outer lane
+  is needed, a shorter S2 drain line and trunk, and M1's drain metal moved off its gates.
+  The lower swing at B also lowers the distortion: on the first draw ``sfdr`` at ss_hot gave
+  65.6 dBc nominal and 62.8 to 68.1 dBc over 8 mismatch samples, against 55.7 dBc on the
+  schematic.
 - **Clock lines slower than estimated.** Each drawn clock line inside the core carries about
   80 fF, where the schematic estimate was 30 fF, and the phi1 and phi1b edges take about
   200 ps. The bootstrap entries in the Sampler section give the consequences.
