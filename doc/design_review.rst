@@ -99,7 +99,9 @@ covers it. "Not yet run" means that no run covers the case yet.
        models.
      - The drawn core gets its own configuration of kind analog, and the models
        configuration simulates the extracted core through each leaf's layout key.
-     - Not yet run: no cell is drawn.
+     - ``signoff/fesk_core.toml``: DRC, LVS and extraction of the drawn core, whose
+       merged extraction every row of ``signoff/fesk.toml`` simulates. The planted layout
+       fault (a missing via on both B wires) fails its LVS.
    * - S1
      - high
      - The core's wires between the four drawn cells (A, B, the boosted gates and the
@@ -109,7 +111,8 @@ covers it. "Not yet run" means that no run covers the case yet.
      - fesk_core is drawn as one assembled layout, with DRC, LVS and extraction on the
        whole, and that netlist replaces the four cells and the estimated wires in every
        row.
-     - Not yet run: no cell is drawn. Listed as pending with the drawn core.
+     - ``signoff/fesk_core.toml``: DRC, LVS and extraction of the whole core. In the
+       extraction each boosted gate has 0 fF to either B.
    * - S2
      - high
      - The follower's loop can pass with B driven and fail in hold, where B is fed only
