@@ -250,7 +250,7 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   (DC operating point, scratch deck). ``layout/merge_fingers.py`` joins parallel fingers into
   one device with nf and drops devices whose terminals all sit on one net, which put the
   same follower within 3 mV of its schematic and cut a short transient from 21.1 to 0.17 s.
-  The core extracts as 64 devices against 68 in its schematic.
+  The core extracts as 66 devices against 70 in its schematic.
 - **Substrate on a p-well in our own extraction.** A first extraction of our own, run in
   Magic on the hierarchical layout, named the n-side switch's isolated p-well as the
   substrate and hung every substrate capacitance on it. That p-well then discharged over
