@@ -284,8 +284,11 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
 - **Clock lines slower than estimated.** Each drawn clock line inside the core carries about
   80 fF, where the schematic estimate was 30 fF, and the phi1 and phi1b edges take about
   200 ps. The bootstrap entries in the Sampler section give the consequences.
-- **CPU time.** ``function`` at tt took 51 s of CPU for 0.44 us on the extracted core, 46 s
-  on the schematic (idle machine, one run each).
+- **CPU time.** ``function`` at tt took 51 s of CPU for 0.44 us on the first extraction of the
+  core (commit afda7c5) and 46 s on the schematic at 6ea8dee (idle machine, one run each). The
+  CI run of 42dccbf took 8,802 s of bench CPU in all, against 11,496 s for the schematic at
+  408049d, mostly because mismatch samples of the offset bench now skip the static code runs and the
+  wake-up and offset runs end earlier.
 
 Calibration
 -----------

@@ -28,41 +28,50 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 
 ## Results
 
-Every figure below comes from the schematics (no cell is drawn yet), from the CI run of commit
-408049d (`.ci/run` in a fresh clone, 2026-12-20), which gave the same figures as the run of
-8780b5b. The worst value over the row's corners and mismatch samples is given with the place
-where it occurred.
+The switches, sampling capacitors, plate switches and followers are drawn as one layout
+(fesk_core, 260.8 x 230.1 um, 59,998 um2), and every row simulates its extraction
+(capacitance only, fingers joined into nf devices). The bias, clock generator, trim DAC and
+comparator are still schematics. Every figure below comes from the CI run of commit 42dccbf
+(`.ci/run` in a fresh clone with an empty HOME, 2026-12-20). The worst value over the row's
+corners and mismatch samples is given with the place where it occurred. signoff labels every
+row of `signoff/fesk.toml` "on the schematic", because the blocks outside the core are
+schematics.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
-| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 66.05 dB | tt | schematic |
-| function (SINAD, every corner) | >= 50 dB | 56.89 dB | ss_hot | schematic |
-| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 57.42 dBc | ss_hot | schematic; the row asks for the extracted core |
-| sfdr_stretch | >= 60 dBc at tt | 66.68 dBc | tt | schematic |
-| offset_trimmed (8 samples a corner) | <= 2 mV | 0.61 mV | fs_cold, sample 2 | schematic with the logic |
-| offset_untrimmed (reported) | <= 9 mV budget | 1.86 mV | ss_cold, sample 6 | schematic |
-| trim_step | 0.70 to 0.80 mV | 0.770 mV | tt | schematic |
-| wakeup | <= 1.0 us | 0.709 us | every corner | schematic with the logic |
-| power | <= 9 mW | 3.97 mW | tt | schematic |
-| pd_current | <= 10 uA | 6.85 uA | ff_hot | schematic |
-| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 230.4 uVrms | tt | schematic |
-| stability (held state) | >= 45 deg | 68.8 deg | fs_cold | schematic |
-| stability_held_common_mode | >= 45 deg | 68.8 deg | fs_cold | schematic |
-| stress | <= 1.95 V | 1.936 V | ff_hot | schematic |
+| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.92 dB | tt | extracted core |
+| function (SINAD, every corner) | >= 50 dB | 63.28 dB | ss_hot | extracted core |
+| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 64.84 dBc | ss_hot | extracted core |
+| sfdr_mismatch (8 samples) | >= 54 dBc | 62.10 dBc | ss_hot, sample 2 | extracted core |
+| sfdr_stretch | >= 60 dBc at tt | 68.02 dBc | tt | extracted core |
+| settling (4.5 ns into hold) | <= 1.75 mV | 2.53 mV, missed | ss_hot | extracted core |
+| offset_trimmed (8 samples a corner) | <= 2 mV | 0.41 mV | ff_hot, sample 7 | extracted core with the logic |
+| offset_untrimmed (reported) | <= 9 mV budget | 2.70 mV | ff_hot, sample 3 | extracted core |
+| trim_step | 0.70 to 0.80 mV | 0.730 mV | tt | extracted core |
+| wakeup | <= 1.0 us | 0.709 us | every corner | extracted core with the logic |
+| power | <= 9 mW | 4.15 mW | tt | extracted core |
+| pd_current | <= 10 uA | 6.88 uA | ff_hot | extracted core |
+| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 218.8 uVrms | tt | extracted core |
+| stability (held state) | >= 45 deg | 79.1 deg | ss_cold | extracted core |
+| stability_held_common_mode | >= 45 deg | 102.7 deg | ff_hot | extracted core |
+| stress | <= 1.95 V | 1.940 V | ff_hot | extracted core |
+| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.865, missed | ff_hot | extracted core alone |
+| DRC (KLayout deck and Magic's full rules), LVS | 0 errors, match | 0, match | fesk_core | layout |
 | model_sfdr | <= 3 dB | not built | | |
 | cal_bench, cal_reset | 0 | not built | | |
 | cal_setup_slack, cal_hold_slack, cal_route | >= 0 ns, 0 | not built | | |
 
-The verdict of that run was SIGNOFF OPEN: the rows that are not built yet stand in
-`signoff/pending`, with the parts still to come (the drawn core, the model, the logic's bench,
-reset test and flow, the planted faults and the datasheet).
+Both configurations ended SIGNOFF OPEN: every failing item stands in `signoff/pending` with
+its reason, and both planted faults were caught. `make crossed` ran the blocks' benches at
+the 32 crossed corners on the extracted core (`doc/crossed_corners.rst`). SFDR is at least
+57.97 dBc and SINAD at least 57.08 dB at every crossing, and settling misses at 16 of them.
 
-That run took 1511 s of wall time on 8 cores, 1486 s of it in the spec check, and its benches
-took 11496 s in all (offset 8343 s over 41 runs, wakeup 1298 s, sfdr 1031 s, stress 397 s, function
-324 s). The whole macro simulates at about 105 s of CPU per simulated microsecond on an idle core
-(`signoff sim signoff/fesk.toml function --corner tt` alone at commit 6ea8dee, whose circuits and
-benches are the same: 46 s of CPU for 0.44 us) and 147 to 274 s per microsecond with every core
-busy in that CI run. `make test` prints the time of every bench.
+That run took 1206 s of wall time on 8 cores, and its benches took 8,802 s in all (offset
+5,428 s over 41 runs, sfdr 1,853 s over 13, wakeup 792 s, function 270 s, stress 263 s). With
+every core busy the whole macro ran at 102 to 182 s of CPU per simulated microsecond. Alone on
+an idle core, `signoff sim signoff/fesk.toml function --corner tt` took 51 s for 0.44 us on the
+first extraction of the core (commit afda7c5), against 46 s on the schematic at commit 6ea8dee.
+`make test` prints the time of every bench.
 
 ## Use
 
