@@ -224,18 +224,110 @@ Follower, trim DAC and bias
   crossings (next entry). The tree was marked dirty because the design notes and the
   offset bench's stop time were edited while the sweep ran, after its offset runs had
   finished.
-- **Held response ringing on the extracted core.** On the drawn core the held output rings
-  with a period of about 3 ns, and at ss_hot the sampling instant falls in a dip: 2.53 mV
+- **Held response ringing on the extracted core.** On the drawn core the held output rang
+  with a period of about 3.5 ns, and at ss_hot the sampling instant fell in a dip: 2.53 mV
   against 1.75 mV (``settling`` at ss_hot, after the B straps were rerouted), where the
-  schematic gave 0.59 mV. The other locked corners give 0.87 to 1.51 mV, and ``make
-  crossed`` found 16 of the 32 crossings above 1.75 mV. As a second attempt, RZ was swept
-  on the extracted netlist with the deck of that sweep (signoff's ngspice compatibility
-  mode, one run each). At ss_hot it gave 3.20, 0.47, 1.27, 2.47, 4.32, 5.96 and 7.08 mV
-  for a length of 4, 6, 7, 8.6, 11, 14 and 17 um. At 6 um ff_hot rose from 0.88 to
-  3.92 mV and fs_85_1v7_low from 2.80 to 6.02 mV. RZ moves with the resistor corner, so it
-  sets where the ring falls rather than how fast it dies, and no single value serves every
-  corner. The loop needs more damping in the held state on the drawn core, and the row
-  stays unmet.
+  schematic gave 0.59 mV. ``make crossed`` found 16 of the 32 crossings above 1.75 mV, worst
+  3.12 mV at fs_85_1v9_high. The held loop itself shows 79 degrees or more.
+
+  A step ten times smaller gives the same relative overshoot (about 10%), so the response is
+  linear. X carries a differential excursion of about 0.8 times the step, and B and A
+  overshoot with the output through M1's gate capacitance. The error at 4.5 ns has two
+  parts that move with the resistor corner in opposite directions:
+
+  - At high resistance a ring from the pole at X, RZ against the capacitance of X. The
+    extraction adds wiring at X that the schematic lacks (81 fF to avss, 47 fF to vbn,
+    32 fF to out, 10 fF to B per side). With the 128 fF to avss and vbn removed from the
+    extracted netlist, ss_hot gave 1.63 mV. Removing B to X or B to out changed it by less
+    than 0.15 mV.
+  - At low resistance a slow tail. The drain of MSH sits at X + Vgs(MD), so MSH's current,
+    and with it Vgs(MD) and the shift, follows X. The shift differs between track and hold
+    by up to 10 mV on one side, and with the 0.8 pF CSH across legs of about 75 kohm the new
+    value takes about 60 ns to arrive. At fs_85_1v7_low g - x was still 4.6 mV off at the
+    sampling instant. The charge that the X excursion leaves on CC through RZ adds to it.
+
+  Sweeping RZ only trades one part against the other. At ss_hot a length of 4, 6, 7, 8.6,
+  11, 14 and 17 um gave 3.20, 0.47, 1.27, 2.47, 4.32, 5.96 and 7.08 mV, but at 6 um ff_hot
+  rose from 0.88 to 3.92 mV and fs_85_1v7_low from 2.80 to 6.02 mV.
+
+  The fix shrinks CSH to 10 x 10 um (0.2 pF), so the shift settles about four times
+  faster, and adds a damping branch from X to avss: RD (high_po, 2 x 17 um, about
+  3.2 kohm) in series with CD (MIM, 20 x 20 um, 0.8 pF). The branch lowers the impedance
+  of X above about 60 MHz, which brings the loop's crossing down from the pole at X, and it
+  carries no DC current. CD and RD are drawn above CC and RZ in the follower column.
+
+  Attempts that failed (scratch copies of the ``settling`` run folders with the
+  extracted core, signoff's compatibility mode, one run each):
+
+  - CC of 4.8 pF with RZ at 7 um gave 3.69 mV at ss_hot, and 2 pF with RZ at 6 um gave
+    8.25 mV at ff_hot. Either the ring or the charge left on CC grows.
+  - The damping branch alone gave 0.21 mV at ss_hot and 0.66 mV at fs_85_1v9_high, but
+    2.69 mV at ff_hot and 4.84 mV at fs_85_1v7_low, because the lower mid-band gain leaves
+    the shift tail in place.
+  - M2 at 12/1 um gave 0.56 mV at ff_hot but 3.57 mV at ss_hot. MSH at 8/1 um cut the tail
+    (1.79 mV at fs_85_1v7_low) but lowered the shift by 70 mV, which moves the window.
+  - CSH of 0.1 pF with the damping branch gave 0.70 mV at fs_85_1v7_low but failed the
+    cold corners (2.04 mV at ss_cold, 2.36 mV at fs_cold).
+
+  Figures with the fix (``signoff sim``, one run each, extraction of this change):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - row and corner
+       - before
+       - now
+     * - ``settling`` tt
+       - 1.05 mV
+       - 0.61 mV
+     * - ``settling`` ss_cold
+       - 0.98 mV
+       - 1.11 mV
+     * - ``settling`` fs_cold
+       - 1.51 mV
+       - 1.42 mV
+     * - ``settling`` ss_hot
+       - 2.53 mV
+       - 0.53 mV
+     * - ``settling`` ff_hot
+       - 0.87 mV
+       - 0.90 mV
+     * - ``settling`` fs_85_1v9_high
+       - 3.20 mV
+       - 2.06 mV
+     * - ``settling`` ff_85_1v7_high
+       - 3.17 mV
+       - 2.53 mV
+     * - ``settling`` ss_85_1v7_low
+       - 2.20 mV
+       - 2.17 mV
+     * - ``settling`` fs_85_1v7_low
+       - 2.86 mV
+       - 2.37 mV
+     * - ``noise`` tt
+       - 218.8 uVrms
+       - 208.9 uVrms
+     * - ``stability`` ss_cold
+       - 79 degrees
+       - 106.4 degrees
+     * - ``offset`` tt, trim step
+       - 0.730 mV
+       - 0.726 mV
+     * - ``sfdr`` ss_hot, nominal
+       - 64.8 dBc
+       - 60.05 dBc
+
+  The damping branch costs 5 dB of SFDR at ss_hot. The same deck without CD gave 65.56 dBc
+  and with CSH back at 0.8 pF 60.53 dBc (scratch copies of the ``sfdr`` run folder), so the
+  lower mid-band loop gain is the cause. The row keeps 6 dB to its limit of 54 dBc, but only
+  0.05 dB to the 60 dBc stretch target.
+
+  The "before" figures of ff_85_1v7_high and ss_85_1v7_low come from the scratch deck with
+  the previous extraction, the others from ``signoff sim``. Every locked corner now meets
+  the row. The four crossings above still miss it by 0.3 to 0.8 mV, and the other 28 were
+  not rerun. The damping branch and RZ are both high_po, so the balance between ring and
+  tail still moves with the resistor corner. Less wiring capacitance at X (the I2 rows and
+  the x trunk) is the next lever.
 
 Drawn core
 ----------
@@ -250,7 +342,7 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   (DC operating point, scratch deck). ``layout/merge_fingers.py`` joins parallel fingers into
   one device with nf and drops devices whose terminals all sit on one net, which put the
   same follower within 3 mV of its schematic and cut a short transient from 21.1 to 0.17 s.
-  The core extracts as 66 devices against 70 in its schematic.
+  The core extracts as 70 devices against 74 in its schematic.
 - **Substrate on a p-well in our own extraction.** A first extraction of our own, run in
   Magic on the hierarchical layout, named the n-side switch's isolated p-well as the
   substrate and hung every substrate capacitance on it. That p-well then discharged over

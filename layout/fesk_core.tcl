@@ -10,8 +10,10 @@ set RSA_W 0.35; set RSA_L 160
 set RSH_W 0.35; set RSH_L 160
 set SHIFT_LEGS 8                ;# folds of RSA and of RSH
 set RZ_W 2;     set RZ_L 8.6
-set CSH_W 20;   set CSH_L 20
+set CSH_W 10;   set CSH_L 10
 set CC_W 40;    set CC_L 40
+set RD_W 2;     set RD_L 17
+set CD_W 20;    set CD_L 20
 
 # SETUP
 file mkdir build/layout
@@ -976,6 +978,8 @@ save fesk_ssf_rsd
 # The kit has no generic high_po generator. The 1p41 one draws any wider leg with the same rules.
 set rz_box [kit_cell fesk_ssf_rz res_high_po_1p41 [list w $RZ_W l $RZ_L guard 0]]
 set rz_body [extent ppolyres]
+set rd_box [kit_cell fesk_ssf_rd res_high_po_1p41 [list w $RD_W l $RD_L guard 0]]
+set rd_body [extent ppolyres]
 
 # MD, diode-connected, its guard ring the substrate tap
 if {$MD_NF != 1} {error "MD is drawn as one finger"}
@@ -997,6 +1001,9 @@ set csh_strip [extent via3]
 set cc_box [kit_cell fesk_ssf_cc cap_mim_m3_1 [list w $CC_W l $CC_L]]
 set cc_plate [extent mimcap]
 set cc_strip [extent via3]
+set cd_box [kit_cell fesk_ssf_cd cap_mim_m3_1 [list w $CD_W l $CD_L]]
+set cd_plate [extent mimcap]
+set cd_strip [extent via3]
 
 fresh fesk_ssf
 set pins {}                 ;# net, layer, x, y: ends that go to a trunk
@@ -1006,7 +1013,11 @@ set base 1.5                ;# room under the rows for the b entry
 # CSH at the bottom of the left column, the shift legs above it with their heads
 # down, then MSH and MD. Nets leave on metal4, and h climbs a lane on the left.
 lassign $csh_box sx1 sy1 sx2 sy2
-set csh_x [expr {-$sx1}]
+set leg_pitch [expr {$lx2 - $lx1 + 0.48}]
+set dummy_pitch [expr {($lx2 - $lx1 + $dx2 - $dx1) / 2.0 + 0.48}]
+# The legs are wider than CSH, so CSH moves right until the h lane left of them clears x = 0.
+set legs_half [expr {$leg_pitch / 2.0 + $dummy_pitch - $dx1 + 1.25}]
+set csh_x [expr {max(-$sx1, $legs_half - ([lindex $csh_plate 0] + [lindex $csh_plate 2]) / 2.0)}]
 set csh_y [expr {$base - $sy1}]
 put_cell fesk_ssf_csh $csh_x $csh_y
 set group_right [expr {$csh_x + $sx2}]
@@ -1018,8 +1029,6 @@ lappend pins [list x metal4 $strip_x [expr {$csh_top - 1.0}]]
 # shift legs
 # RSA left of RSH, both in one orientation and centred on the CSH plate, with a
 # dummy leg outside each at the PCell's own leg spacing.
-set leg_pitch [expr {$lx2 - $lx1 + 0.48}]
-set dummy_pitch [expr {($lx2 - $lx1 + $dx2 - $dx1) / 2.0 + 0.48}]
 set legs_y [expr {$csh_top + 2.5 - $ly1}]
 set rsa_x [expr {$plate_mid - $leg_pitch / 2.0}]
 set rsh_x [expr {$plate_mid + $leg_pitch / 2.0}]
@@ -1144,7 +1153,30 @@ hwire metal4 $rz_x $top_plate_x $xz_y 0.5
 vwire metal4 $rz_x $rz_top [expr {$cc_top + 1.0}] 0.5
 lappend pins [list x metal4 $rz_x [expr {$cc_top + 1.0}]]
 lappend pins [list avss metal4 [expr {$cc_x + ([lindex $cc_strip 0] + [lindex $cc_strip 2]) / 2.0}] $cc_y]
-set top [expr {$cc_top + 2.5}]
+
+# DAMPING BRANCH
+# CD above CC and RD left of it, wired as CC and RZ: damp from the lower head onto the
+# top plate, x from the upper head
+lassign $cd_box ex1 ey1 ex2 ey2
+set cd_x [expr {$main_x - $ex1}]
+set cd_y [expr {$cc_top + 2.5 - $ey1}]
+put_cell fesk_ssf_cd $cd_x $cd_y
+set column_right [expr {max($column_right, $cd_x + $ex2)}]
+set cd_top [expr {$cd_y + $ey2}]
+set cd_plate_x [expr {$cd_x + [lindex $cd_plate 0] + 1.0}]
+lassign $rd_box rx1 ry1 rx2 ry2
+set rd_x [expr {$main_x - 2.0 - $rx2}]
+set rd_y [expr {$cd_y + $ey1 - $ry1}]
+put_cell fesk_ssf_rd $rd_x $rd_y
+set damp_y [expr {$rd_y + ($ry1 + [lindex $rd_body 1]) / 2.0}]
+set rd_top [expr {$rd_y + ($ry2 + [lindex $rd_body 3]) / 2.0}]
+stack_metals $rd_x $damp_y metal1 metal4
+stack_metals $rd_x $rd_top metal1 metal4
+hwire metal4 $rd_x $cd_plate_x $damp_y 0.5
+vwire metal4 $rd_x $rd_top [expr {$cd_top + 1.0}] 0.5
+lappend pins [list x metal4 $rd_x [expr {$cd_top + 1.0}]]
+lappend pins [list avss metal4 [expr {$cd_x + ([lindex $cd_strip 0] + [lindex $cd_strip 2]) / 2.0}] $cd_y]
+set top [expr {$cd_top + 2.5}]
 
 # TRUNKS
 set trunk_start [expr {$column_right + 1.5}]

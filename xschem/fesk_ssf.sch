@@ -97,10 +97,10 @@ C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
 T {lower leg, shift = Vgs(MD) RSH / (RSA + RSH), a ratio} 440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
-T {bypass, keeps the R Cgs2 pole out of the loop} 640 -20 0 0 0.2 0.2 {}
+T {bypass of the shift legs, small so that g takes a new shift within the hold} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
@@ -163,3 +163,17 @@ C {lab_pin.sym} 1000 270 0 0 {name=p35 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1000 330 0 0 {name=p36 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 980 300 0 1 {name=p37 sig_type=std_logic lab=avss}
 T {1.6 kohm zero with CC, damps the held step without a faster x pole} 1040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD
+W=2
+L=17
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 270 0 0 {name=p38 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1200 330 0 0 {name=p39 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 1180 300 0 1 {name=p40 sig_type=std_logic lab=avss}
+T {3.2 kohm, lowers the x impedance above 60 MHz so the held step does not ring} 1240 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=p41 sig_type=std_logic lab=damp}
+C {lab_pin.sym} 1400 330 0 0 {name=p42 sig_type=std_logic lab=avss}
+T {0.8 pF, blocks DC through RD} 1440 280 0 0 0.2 0.2 {}
