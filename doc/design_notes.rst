@@ -378,8 +378,8 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   200 ps. The bootstrap entries in the Sampler section give the consequences.
 - **CPU time.** ``function`` at tt took 51 s of CPU for 0.44 us on the first extraction of the
   core (commit afda7c5) and 46 s on the schematic at 6ea8dee (idle machine, one run each). The
-  CI run of 42dccbf took 8,802 s of bench CPU in all, against 11,496 s for the schematic at
-  408049d, mostly because mismatch samples of the offset bench now skip the static code runs and the
+  CI runs of 42dccbf and 5ec4f48 took 8,802 and 8,077 s of bench CPU in all, against 11,496 s
+  for the schematic at 408049d, mostly because mismatch samples of the offset bench now skip the static code runs and the
   wake-up and offset runs end earlier.
 
 Calibration

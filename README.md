@@ -29,9 +29,9 @@ the crossed follower outputs restore. The next stage samples outp - outn late in
 ## Results
 
 The switches, sampling capacitors, plate switches and followers are drawn as one layout
-(fesk_core, 260.8 x 230.1 um, 59,998 um2), and every row simulates its extraction
+(fesk_core, 260.8 x 253.0 um, 65,971 um2), and every row simulates its extraction
 (capacitance only, fingers joined into nf devices). The bias, clock generator, trim DAC and
-comparator are still schematics. Every figure below comes from the CI run of commit 42dccbf
+comparator are still schematics. Every figure below comes from the CI run of commit 5ec4f48
 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20). The worst value over the row's
 corners and mismatch samples is given with the place where it occurred. signoff labels every
 row of `signoff/fesk.toml` "on the schematic", because the blocks outside the core are
@@ -39,23 +39,23 @@ schematics.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
-| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.92 dB | tt | extracted core |
-| function (SINAD, every corner) | >= 50 dB | 63.28 dB | ss_hot | extracted core |
-| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 64.84 dBc | ss_hot | extracted core |
-| sfdr_mismatch (8 samples) | >= 54 dBc | 62.10 dBc | ss_hot, sample 2 | extracted core |
-| sfdr_stretch | >= 60 dBc at tt | 68.02 dBc | tt | extracted core |
-| settling (4.5 ns into hold) | <= 1.75 mV | 2.53 mV, missed | ss_hot | extracted core |
-| offset_trimmed (8 samples a corner) | <= 2 mV | 0.41 mV | ff_hot, sample 7 | extracted core with the logic |
-| offset_untrimmed (reported) | <= 9 mV budget | 2.70 mV | ff_hot, sample 3 | extracted core |
-| trim_step | 0.70 to 0.80 mV | 0.730 mV | tt | extracted core |
+| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.89 dB | tt | extracted core |
+| function (SINAD, every corner) | >= 50 dB | 58.00 dB | ss_hot | extracted core |
+| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 60.05 dBc | ss_hot | extracted core |
+| sfdr_mismatch (8 samples) | >= 54 dBc | 58.53 dBc | ss_hot, sample 3 | extracted core |
+| sfdr_stretch | >= 60 dBc at tt | 67.92 dBc | tt | extracted core |
+| settling (4.5 ns into hold) | <= 1.75 mV | 1.42 mV | fs_cold | extracted core |
+| offset_trimmed (8 samples a corner) | <= 2 mV | 0.98 mV | ss_cold, sample 4 | extracted core with the logic |
+| offset_untrimmed (reported) | <= 9 mV budget | 1.62 mV | ss_cold, sample 4 | extracted core |
+| trim_step | 0.70 to 0.80 mV | 0.726 mV | tt | extracted core |
 | wakeup | <= 1.0 us | 0.709 us | every corner | extracted core with the logic |
 | power | <= 9 mW | 4.15 mW | tt | extracted core |
 | pd_current | <= 10 uA | 6.88 uA | ff_hot | extracted core |
-| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 218.8 uVrms | tt | extracted core |
-| stability (held state) | >= 45 deg | 79.1 deg | ss_cold | extracted core |
-| stability_held_common_mode | >= 45 deg | 102.7 deg | ff_hot | extracted core |
+| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 208.9 uVrms | tt | extracted core |
+| stability (held state) | >= 45 deg | 92.3 deg | ff_hot | extracted core |
+| stability_held_common_mode | >= 45 deg | 92.3 deg | ff_hot | extracted core |
 | stress | <= 1.95 V | 1.940 V | ff_hot | extracted core |
-| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.865, missed | ff_hot | extracted core alone |
+| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.864, missed | ff_hot | extracted core alone |
 | DRC (KLayout deck and Magic's full rules), LVS | 0 errors, match | 0, match | fesk_core | layout |
 | model_sfdr | <= 3 dB | not built | | |
 | cal_bench, cal_reset | 0 | not built | | |
@@ -63,12 +63,13 @@ schematics.
 
 Both configurations ended SIGNOFF OPEN: every failing item stands in `signoff/pending` with
 its reason, and both planted faults were caught. `make crossed` ran the blocks' benches at
-the 32 crossed corners on the extracted core (`doc/crossed_corners.rst`). SFDR is at least
-57.97 dBc and SINAD at least 57.08 dB at every crossing, and settling misses at 16 of them.
+the 32 crossed corners on the extracted core before the damping branch at X was added
+(commit a76b429, `doc/crossed_corners.rst`). SFDR was at least 57.97 dBc and SINAD at least
+57.08 dB at every crossing, and settling missed at 16 of them. It has not been rerun since.
 
-That run took 1206 s of wall time on 8 cores, and its benches took 8,802 s in all (offset
-5,428 s over 41 runs, sfdr 1,853 s over 13, wakeup 792 s, function 270 s, stress 263 s). With
-every core busy the whole macro ran at 102 to 182 s of CPU per simulated microsecond. Alone on
+That run took 1103 s of wall time on 8 cores, and its benches took 8,077 s in all (offset
+4,791 s over 41 runs, sfdr 1,923 s over 13, wakeup 668 s, function 264 s, stress 253 s). With
+every core busy the whole macro ran at 100 to 175 s of CPU per simulated microsecond. Alone on
 an idle core, `signoff sim signoff/fesk.toml function --corner tt` took 51 s for 0.44 us on the
 first extraction of the core (commit afda7c5), against 46 s on the schematic at commit 6ea8dee.
 `make test` prints the time of every bench.
