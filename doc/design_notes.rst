@@ -214,16 +214,24 @@ Follower, trim DAC and bias
   (``offset`` at tt, commit fd1903e). The trimmed offset of two mismatch samples was 0.005
   and 0.153 mV there. The other six samples and corners were not rerun.
 
-- **Crossed corners on the drawn core.** ``make crossed`` at a76b429 (table in
-  ``doc/crossed_corners.rst``) ran every bench that a block needs at the 32 crossings on
-  the extracted core. SFDR is at least 57.97 dBc (fs_85_1v7_low) and SINAD at least 57.08 dB
-  (same crossing), so every crossing meets the 56 dBc and 52 dB targets. Four fixed-seed
-  samples at fs_85_1v7_high, the worst crossing on the schematic, gave 60.1 to 62.2 dBc.
-  The trimmed offset, power-down current, phase margin and stress meet their limits at
-  every crossing, stress by 0.5 mV at fs_m20_1v9_high (1.9495 V). Settling misses at 16
-  crossings (next entry). The tree was marked dirty because the design notes and the
-  offset bench's stop time were edited while the sweep ran, after its offset runs had
-  finished.
+- **Crossed corners on the drawn core.** ``make crossed`` ran every bench that a block needs
+  at the 32 crossings on the extracted core, first at a76b429 and again at e58e808, after
+  the damping branch at X (table in ``doc/crossed_corners.rst``, from the second run).
+
+  - SFDR at least 57.97 dBc at a76b429 and 54.75 dBc at e58e808, both at fs_85_1v7_low, so
+    the damping branch cost 3 dB there and that crossing misses the 56 dBc target. SINAD
+    is at least 57.08 and 54.07 dB, against the 52 dB target.
+  - Settling misses at 16 and then 14 crossings, worst 3.12 mV both times.
+  - Power-down current (9.57 uA at fs_85_1v9_low), phase margin and stress (1.9495 V at
+    fs_m20_1v9_high) meet their limits at every crossing in both runs.
+  - The trimmed offset met 2 mV at every crossing at a76b429. At e58e808 signoff refused
+    every value, because it took a 0.0479 mV figure for one printed without its unit
+    prefix. The sweep's offset bench now states that the figure is printed in mV.
+  - Four fixed-seed samples at fs_85_1v7_high, the worst crossing on the schematic, gave 60.1
+    to 62.2 dBc and then 56.4 to 58.3 dBc.
+
+  The tree of the first run was marked dirty because the design notes and the offset
+  bench's stop time were edited while it ran, after its offset runs had finished.
 - **Held response ringing on the extracted core.** On the drawn core the held output rang
   with a period of about 3.5 ns, and at ss_hot the sampling instant fell in a dip: 2.53 mV
   against 1.75 mV (``settling`` at ss_hot, after the B straps were rerouted), where the

@@ -62,10 +62,11 @@ schematics.
 | cal_setup_slack, cal_hold_slack, cal_route | >= 0 ns, 0 | not built | | |
 
 Both configurations ended SIGNOFF OPEN: every failing item stands in `signoff/pending` with
-its reason, and both planted faults were caught. `make crossed` ran the blocks' benches at
-the 32 crossed corners on the extracted core before the damping branch at X was added
-(commit a76b429, `doc/crossed_corners.rst`). SFDR was at least 57.97 dBc and SINAD at least
-57.08 dB at every crossing, and settling missed at 16 of them. It has not been rerun since.
+its reason, and both planted faults were caught. `make crossed` at commit e58e808, whose
+circuits are those of that CI run, ran the blocks' benches at the 32 crossed corners on the
+extracted core (`doc/crossed_corners.rst`). SFDR is at least 54.75 dBc and SINAD at least
+54.07 dB (both at fs_85_1v7_low), settling misses at 14 crossings, and the trimmed offset gave
+no value there (see `signoff/pending`).
 
 That run took 1103 s of wall time on 8 cores, and its benches took 8,077 s in all (offset
 4,791 s over 41 runs, sfdr 1,923 s over 13, wakeup 668 s, function 264 s, stress 253 s). With
