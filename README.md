@@ -26,6 +26,10 @@ opens first and S1 follows 100 to 400 ps later, so S1's charge reaches B only as
 hold S3 shorts the two bottom plates, and B_p - B_n carries the sample with an inverted sign, which
 the crossed follower outputs restore. The next stage samples outp - outn late in hold.
 
+The follower's level shift is the Vgs of an NMOS diode divided by two matched poly resistors, so
+it follows the NMOS threshold and not the resistor corner, and an RC branch at X damps the held
+step before the next stage samples it.
+
 ## Results
 
 The switches, sampling capacitors, plate switches and followers are drawn as one layout
