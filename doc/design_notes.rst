@@ -376,8 +376,37 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   The straps now run in the gaps between the unit rows and drop onto their own units, which
   cut B to B to 7.1 fF and raised B to avss to 34.2 fF (b_p). ``core_gain`` went to 0.875 at
   tt, 0.883 at ss_cold and 0.865 at ff_hot. This is the first attempt, and the row stays
-  unmet. The next steps are a metal4 bridge between the diagonal units so that no outer lane
-  is needed, a shorter S2 drain line and trunk, and M1's drain metal moved off its gates.
+  unmet.
+
+  A second extraction of the drawn core, flattened in Magic with the metal5 of b_p cut into
+  labelled pieces (scratch script, not kept), split B to avss as 10.7 fF on the outer lane
+  above row 1, 5.1 fF on the middle lane, 7.1 fF on the trunk, 3.9 fF on the S2 drain line,
+  4.5 fF from the rails up into the follower, and the rest on the unit plates. The lanes
+  couple mostly to the dummy plates of the ring beside them.
+
+  - Second attempt: own-A shields on metal4 under each B trunk (in two pieces, clear of the
+    switches' metal4 tracks) and under each S2 drain line. B to avss fell only from 34.2 to
+    32.7 fF, but B to its own A rose from 49.1 to 63.8 fF, which adds to the sampling
+    capacitance. ``core_gain`` at tt went from 0.8734 to 0.8759.
+  - Third attempt: M1's drain contacts carry mcon and metal1 only over the top quarter of
+    each finger (the kit generator's drain via coverage at -25 %, and the drain columns cut to
+    match), so the drain metal no longer runs beside the gate poly over the whole finger. B to
+    X fell from 10.7 to 8.3 fF (7.8 fF with 10 % coverage, not kept). ``core_gain`` at tt went
+    to 0.8779; ``signoff run signoff/fesk_core.toml`` on this layout gave 0.8779 at tt,
+    0.8842 at ss_cold and 0.8695 at ff_hot, with DRC clean and LVS matched.
+
+  Why the row stays out of reach of wiring alone: in the bench's held state at tt the
+  follower's gain from B to its output is 0.965 and B reaches 0.910 of the input (the
+  ``core_gain`` deck of the third attempt with B and X saved, scratch copy), so the row's 0.90
+  needs B to reach 0.933. On the schematic B reaches about 0.961 (0.927 over the same
+  follower gain), so M1, S2 and the units' own parasitics already take about 40 fF against
+  about 1 pF; 0.933 allows about 30 fF of dividing wiring, where the drawn core still has
+  about 60 fF (B to avss 32.7, to X 8.3, to the other B 7.1 and to the other A 2.1 both
+  counted twice, to vcmi 3.5). What is
+  left sits on lanes that must pass dummy plates and plates of the other B, and inside M1;
+  no single change found here moves it by more than 1 %. Reaching 0.90 needs a larger
+  sampling capacitance (about a third more for the same wiring) or a follower gain nearer
+  1, and either one changes every row of the front end.
   The lower swing at B also lowers the distortion: on the first draw ``sfdr`` at ss_hot gave
   65.6 dBc nominal and 62.8 to 68.1 dBc over 8 mismatch samples, against 55.7 dBc on the
   schematic.

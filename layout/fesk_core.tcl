@@ -408,6 +408,9 @@ foreach sw [list $s2p $s2n] sign {-1 1} {
     wire m3 0.4 $ox $oy $ox $bh_y
     stack $ox $bh_y 3 5
     wire m5 1.6 $ox $bh_y $btrunk $bh_y
+    # own-A shield on metal4 under the line, so the line's field ends on A (which adds to the
+    # sampling capacitance) and not on avss (which divides the held charge)
+    srect m4 [expr {$ox + 1.6}] [expr {$bh_y - 1.2}] $btrunk [expr {$bh_y + 1.2}]
     # source to vcmi, gate to phi2, tap to avss
     lassign [dict get $sw E] ex ey
     wire m3 0.4 $ex $ey $ex -44.0
@@ -445,11 +448,20 @@ lassign [dict get $s3p T] tx ty
 wire m3 0.4 $tx $ty $tx -48.5
 stack $tx -48.5 3 4
 
-# A trunks on metal2, down to the S3 line
+# A trunks on metal2, down to the S3 line. Under each B trunk runs its own A on metal4 as a
+# shield, so the trunk's field ends on A, which adds to the sampling capacitance, and not on
+# avss, which divides the held charge. The shield stops short of the switches' metal4 tracks
+# (y = -4.7 to 15.7) and of the avdd rail; its upper piece hangs from the A trunk, which rises
+# past the tracks on metal2.
 foreach sign {-1 1} {
     set side $sign
-    wire m2 0.6 $atrunk 8.5 $atrunk -35.0
+    wire m2 0.6 $atrunk 17.0 $atrunk -35.0
     stack $atrunk -35.0 2 4
+    stack $atrunk 17.0 2 4
+    wire m4 0.5 $atrunk -35.0 $btrunk -35.0
+    srect m4 [expr {$btrunk - 1.3}] -35.25 [expr {$btrunk + 1.3}] -5.2
+    srect m4 $atrunk 16.7 $btrunk 17.3
+    srect m4 [expr {$btrunk - 1.3}] 16.2 [expr {$btrunk + 1.3}] [expr {$avdd_y - 0.4 - 0.45}]
     set side 1
 }
 
@@ -800,7 +812,7 @@ proc put_cell {name x y {flip ""} {instance ""}} {
 # metal2 across the middle, and taps tied to the sources. Every net leaves on
 # metal2 at the right end. End dummies are shorted to the source net, which
 # needs an even nf so that both end columns are sources.
-proc mos_row {name model w l nf dummies pwell} {
+proc mos_row {name model w l nf dummies pwell {drain_metal full}} {
     if {$dummies > 0 && $nf % 2} {error "$name: end dummies need an even nf"}
     fresh $name
     set total [expr {$nf + 2 * $dummies}]
@@ -811,6 +823,7 @@ proc mos_row {name model w l nf dummies pwell} {
     dict set params guard 0
     dict set params topc 0
     dict set params botc 1
+    if {$drain_metal eq "top"} { dict set params viadrn -25 }
     sky130::sky130_fd_pr__${model}_draw $params
 
     if {$pwell} {
@@ -848,9 +861,17 @@ proc mos_row {name model w l nf dummies pwell} {
         if {$column < $dummies || $column > $total - $dummies || $active % 2 == 0} {
             rect metal1 [expr {$x - 0.16}] [expr {$middle - $via - 0.06}] [expr {$x + 0.16}] [expr {$middle + $via + 0.06}]
             rect via1 [expr {$x - 0.13}] [expr {$middle - $via}] [expr {$x + 0.13}] [expr {$middle + $via}]
+            # the end columns keep their contacts only at the top, like the drains
+            if {$drain_metal eq "top" && ($column == 0 || $column == $total)} {
+                vwire metal1 $x $middle [expr {$top - 0.1}] 0.23
+            }
         } else {
             lappend drains $x
-            vwire metal1 $x $middle [expr {$top + 0.5}] 0.23
+            if {$drain_metal eq "top"} {
+                vwire metal1 $x [expr {$top - 0.25 * $height}] [expr {$top + 0.5}] 0.23
+            } else {
+                vwire metal1 $x $middle [expr {$top + 0.5}] 0.23
+            }
         }
     }
 
@@ -931,7 +952,7 @@ proc split_rows {nf rows} {
 }
 
 # FOLLOWER DEVICE CELLS
-set rows(m1) [mos_row fesk_ssf_m1 pfet_01v8_lvt [expr {double($M1_W) / $M1_NF}] $M1_L $M1_NF $M1_DUMMIES 0]
+set rows(m1) [mos_row fesk_ssf_m1 pfet_01v8_lvt [expr {double($M1_W) / $M1_NF}] $M1_L $M1_NF $M1_DUMMIES 0 top]
 set rows(m2) [mos_row fesk_ssf_m2 nfet_01v8_lvt [expr {double($M2_W) / $M2_NF}] $M2_L $M2_NF 0 1]
 set rows(msh) [mos_row fesk_ssf_msh pfet_01v8 [expr {double($MSH_W) / $MSH_NF}] $MSH_L $MSH_NF 0 0]
 set i1_rows {}
