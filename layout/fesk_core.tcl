@@ -235,6 +235,16 @@ proc mos {name x y {gateside top} {tie E}} {
     return [dict create E [list $eleft $yE] O [list $oright $yO] G [list $gx $gy] T $tap]
 }
 
+# Place a MOS and hook its terminals to channel tracks: the nets of E, O, G and T in that
+# order, "-" leaving a terminal alone.
+proc mos_on {name x y nets {gateside top} {tie E}} {
+    set m [mos $name $x $y $gateside $tie]
+    foreach key {E O G T} net $nets {
+        if {$net ne "" && $net ne "-"} { hookup $net [dict get $m $key] }
+    }
+    return $m
+}
+
 # deep n-well with the kit's n-well ring and ring tap
 proc isolate {x1 y1 x2 y2} {
     global side
@@ -578,39 +588,14 @@ proc bootstrap {sign inport} {
     }
     set inx [expr {[lindex $xout 0] + 7.7}]
 
-    set mdm [mos mdm [lindex $xout 0] $ny]
-    hookup out [dict get $mdm E]
-    hookup out [dict get $mdm O]
-    hookup dummy [dict get $mdm G]
-    set ms1 [mos ms1 [lindex $xbot 0] $ny top apart]
-    hookup in [dict get $ms1 E]
-    hookup out [dict get $ms1 O]
-    hookup gate [dict get $ms1 G]
-    hookup bot [dict get $ms1 T]
-    set min [mos min [lindex $xbot 1] $ny]
-    hookup bot [dict get $min E]
-    hookup in [dict get $min O]
-    hookup gate [dict get $min G]
-    set mch [mos mch [lindex $xbot 2] $ny]
-    hookup bot [dict get $mch E]
-    hookup ctl [dict get $mch O]
-    hookup gate [dict get $mch G]
-    set mck [mos mck [lindex $xbot 3] $ny]
-    hookup bot [dict get $mck E]
-    hookup ctl [dict get $mck O]
-    hookup phi1 [dict get $mck G]
-    set mdc [mos mdc [lindex $xmid 0] $ny]
-    hookup mid [dict get $mdc E]
-    hookup gate [dict get $mdc O]
-    hookup avdd [dict get $mdc G]
-    set mds [mos mds [lindex $xsub 0] $ny]
-    hookup avss [dict get $mds E]
-    hookup mid [dict get $mds O]
-    hookup delayed [dict get $mds G]
-    set mbp [mos mbp [lindex $xsub 1] $ny]
-    hookup avss [dict get $mbp E]
-    hookup bot [dict get $mbp O]
-    hookup phi1b [dict get $mbp G]
+    mos_on mdm [lindex $xout 0] $ny {out out dummy}
+    mos_on ms1 [lindex $xbot 0] $ny {in out gate bot} top apart
+    mos_on min [lindex $xbot 1] $ny {bot in gate}
+    mos_on mch [lindex $xbot 2] $ny {bot ctl gate}
+    mos_on mck [lindex $xbot 3] $ny {bot ctl phi1}
+    mos_on mdc [lindex $xmid 0] $ny {mid gate avdd}
+    mos_on mds [lindex $xsub 0] $ny {avss mid delayed}
+    mos_on mbp [lindex $xsub 1] $ny {avss bot phi1b}
 
     # Gate resistors: top end to MDM's gate (RDM) or MDS's gate (RDS), bottom end to phi1b,
     # guard ring to avss. RDS hangs below the row with its top level with RDM's.
@@ -643,22 +628,10 @@ proc bootstrap {sign inport} {
     set cbx [expr {62.0 - $a}]
     place cb $cbx $py
     lassign [chain {mtg mrc mcp mcu} [expr {$cbx + $c + 2.0}] 1.6 nwell] xp end
-    set mtg [mos mtg [lindex $xp 0] $py bottom]
-    hookup top [dict get $mtg E]
-    hookup gate [dict get $mtg O]
-    hookup ctl [dict get $mtg G]
-    set mrc [mos mrc [lindex $xp 1] $py bottom]
-    hookup top [dict get $mrc E]
-    hookup avdd [dict get $mrc O]
-    hookup gate [dict get $mrc G]
-    set mcp [mos mcp [lindex $xp 2] $py bottom]
-    hookup avdd [dict get $mcp E]
-    hookup ctl [dict get $mcp O]
-    hookup gate [dict get $mcp G]
-    set mcu [mos mcu [lindex $xp 3] $py bottom]
-    hookup avdd [dict get $mcu E]
-    hookup ctl [dict get $mcu O]
-    hookup phi1 [dict get $mcu G]
+    mos_on mtg [lindex $xp 0] $py {top gate ctl} bottom
+    mos_on mrc [lindex $xp 1] $py {top avdd gate} bottom
+    mos_on mcp [lindex $xp 2] $py {avdd ctl gate} bottom
+    mos_on mcu [lindex $xp 3] $py {avdd ctl phi1} bottom
 
     lassign [bbox cbot metal3] a2 b2 c2 d2
     set cbot_x [expr {$end + 2.0 - $a2}]
