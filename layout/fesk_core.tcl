@@ -1126,50 +1126,43 @@ set y [expr {max($y, $group_top + $ROW_GAP)}]
 # Bias and supply ties of fesk_followers cross here, under CC.
 set tie_y [expr {$y + 0.5}]
 set y [expr {$y + 5.0}]
-lassign $cc_box cx1 cy1 cx2 cy2
-set cc_x [expr {$main_x - $cx1}]
-set cc_y [expr {$y - $cy1}]
-put_cell fesk_ssf_cc $cc_x $cc_y
-set column_right [expr {max($column_right, $cc_x + $cx2)}]
-set cc_top [expr {$cc_y + $cy2}]
-set top_plate_x [expr {$cc_x + [lindex $cc_plate 0] + 1.0}]
+# A MIM capacitor whose bottom edge sits at y, with its resistor to the left: the resistor's
+# lower head onto the top plate, its upper head to x on metal4, the bottom plate to avss.
+# Returns the capacitor's top edge.
+proc series_rc {cap res y} {
+    global main_x column_right pins
+    lassign [dict get $cap box] cx1 cy1 cx2 cy2
+    set cap_x [expr {$main_x - $cx1}]
+    set cap_y [expr {$y - $cy1}]
+    put_cell [dict get $cap cell] $cap_x $cap_y
+    set column_right [expr {max($column_right, $cap_x + $cx2)}]
+    set cap_top [expr {$cap_y + $cy2}]
+    set plate_x [expr {$cap_x + [lindex [dict get $cap plate] 0] + 1.0}]
+    lassign [dict get $res box] rx1 ry1 rx2 ry2
+    set body [dict get $res body]
+    set res_x [expr {$main_x - 2.0 - $rx2}]
+    set res_y [expr {$cap_y + $cy1 - $ry1}]
+    put_cell [dict get $res cell] $res_x $res_y
+    set low [expr {$res_y + ($ry1 + [lindex $body 1]) / 2.0}]
+    set high [expr {$res_y + ($ry2 + [lindex $body 3]) / 2.0}]
+    stack_metals $res_x $low metal1 metal4
+    stack_metals $res_x $high metal1 metal4
+    hwire metal4 $res_x $plate_x $low 0.5
+    vwire metal4 $res_x $high [expr {$cap_top + 1.0}] 0.5
+    lappend pins [list x metal4 $res_x [expr {$cap_top + 1.0}]]
+    set strip [dict get $cap strip]
+    lappend pins [list avss metal4 [expr {$cap_x + ([lindex $strip 0] + [lindex $strip 2]) / 2.0}] $cap_y]
+    return $cap_top
+}
 
 # RZ left of CC: xz from its lower head onto the top plate, x from its upper head
-lassign $rz_box zx1 zy1 zx2 zy2
-set rz_x [expr {$main_x - 2.0 - $zx2}]
-set rz_y [expr {$cc_y + $cy1 - $zy1}]
-put_cell fesk_ssf_rz $rz_x $rz_y
-set xz_y [expr {$rz_y + ($zy1 + [lindex $rz_body 1]) / 2.0}]
-set rz_top [expr {$rz_y + ($zy2 + [lindex $rz_body 3]) / 2.0}]
-stack_metals $rz_x $xz_y metal1 metal4
-stack_metals $rz_x $rz_top metal1 metal4
-hwire metal4 $rz_x $top_plate_x $xz_y 0.5
-vwire metal4 $rz_x $rz_top [expr {$cc_top + 1.0}] 0.5
-lappend pins [list x metal4 $rz_x [expr {$cc_top + 1.0}]]
-lappend pins [list avss metal4 [expr {$cc_x + ([lindex $cc_strip 0] + [lindex $cc_strip 2]) / 2.0}] $cc_y]
+set cc_top [series_rc [dict create cell fesk_ssf_cc box $cc_box plate $cc_plate strip $cc_strip] \
+    [dict create cell fesk_ssf_rz box $rz_box body $rz_body] $y]
 
 # DAMPING BRANCH
-# CD above CC and RD left of it, wired as CC and RZ: damp from the lower head onto the
-# top plate, x from the upper head
-lassign $cd_box ex1 ey1 ex2 ey2
-set cd_x [expr {$main_x - $ex1}]
-set cd_y [expr {$cc_top + 2.5 - $ey1}]
-put_cell fesk_ssf_cd $cd_x $cd_y
-set column_right [expr {max($column_right, $cd_x + $ex2)}]
-set cd_top [expr {$cd_y + $ey2}]
-set cd_plate_x [expr {$cd_x + [lindex $cd_plate 0] + 1.0}]
-lassign $rd_box rx1 ry1 rx2 ry2
-set rd_x [expr {$main_x - 2.0 - $rx2}]
-set rd_y [expr {$cd_y + $ey1 - $ry1}]
-put_cell fesk_ssf_rd $rd_x $rd_y
-set damp_y [expr {$rd_y + ($ry1 + [lindex $rd_body 1]) / 2.0}]
-set rd_top [expr {$rd_y + ($ry2 + [lindex $rd_body 3]) / 2.0}]
-stack_metals $rd_x $damp_y metal1 metal4
-stack_metals $rd_x $rd_top metal1 metal4
-hwire metal4 $rd_x $cd_plate_x $damp_y 0.5
-vwire metal4 $rd_x $rd_top [expr {$cd_top + 1.0}] 0.5
-lappend pins [list x metal4 $rd_x [expr {$cd_top + 1.0}]]
-lappend pins [list avss metal4 [expr {$cd_x + ([lindex $cd_strip 0] + [lindex $cd_strip 2]) / 2.0}] $cd_y]
+# CD above CC and RD left of it, wired as CC and RZ
+set cd_top [series_rc [dict create cell fesk_ssf_cd box $cd_box plate $cd_plate strip $cd_strip] \
+    [dict create cell fesk_ssf_rd box $rd_box body $rd_body] [expr {$cc_top + 2.5}]]
 set top [expr {$cd_top + 2.5}]
 
 # TRUNKS
