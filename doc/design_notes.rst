@@ -215,20 +215,26 @@ Follower, trim DAC and bias
   and 0.153 mV there. The other six samples and corners were not rerun.
 
 - **Crossed corners on the drawn core.** ``make crossed`` ran every bench that a block needs
-  at the 32 crossings on the extracted core, first at a76b429 and again at e58e808, after
-  the damping branch at X (table in ``doc/crossed_corners.rst``, from the second run).
+  at the 32 crossings on the extracted core, first at a76b429, again at e58e808 after the
+  damping branch at X, and a third time at b8ed426 after the B shields and M1's drain metal
+  (table in ``doc/crossed_corners.rst``, from the third run).
 
-  - SFDR at least 57.97 dBc at a76b429 and 54.75 dBc at e58e808, both at fs_85_1v7_low, so
-    the damping branch cost 3 dB there and that crossing misses the 56 dBc target. SINAD
-    is at least 57.08 and 54.07 dB, against the 52 dB target.
-  - Settling misses at 16 and then 14 crossings, worst 3.12 mV both times.
-  - Power-down current (9.57 uA at fs_85_1v9_low), phase margin and stress (1.9495 V at
-    fs_m20_1v9_high) meet their limits at every crossing in both runs.
-  - The trimmed offset met 2 mV at every crossing at a76b429. At e58e808 signoff refused
-    every value, because it took a 0.0479 mV figure for one printed without its unit
-    prefix. The sweep's offset bench now states that the figure is printed in mV.
-  - Four fixed-seed samples at fs_85_1v7_high, the worst crossing on the schematic, gave 60.1
-    to 62.2 dBc and then 56.4 to 58.3 dBc.
+  - SFDR at least 57.97 dBc at a76b429, 54.75 dBc at e58e808 and 54.68 dBc at b8ed426, each
+    at fs_85_1v7_low, so the damping branch cost 3 dB there and that crossing misses the
+    56 dBc target. SINAD is at least 57.08, 54.07 and 54.03 dB, against the 52 dB target.
+  - Settling misses at 16, 14 and 14 crossings, worst 3.12, 3.12 and 3.09 mV.
+  - Power-down current (9.57 uA at fs_85_1v9_low), phase margin (92.3 deg or more) and stress
+    (1.9495 V at fs_m20_1v9_high) meet their limits at every crossing in all three runs.
+  - The trimmed offset met 2 mV at every crossing at a76b429 and at b8ed426 (0.056 mV or
+    less, nominal devices). At e58e808 signoff refused every value, because it took a
+    0.0479 mV figure for one printed without its unit prefix; the sweep's offset bench now
+    states that the figure is printed in mV.
+  - Fixed-seed mismatch samples of ``sfdr``: four at fs_85_1v7_high, the worst crossing on the
+    schematic, gave 60.1 to 62.2 dBc at a76b429 and 56.4 to 58.3 dBc at e58e808. At
+    b8ed426 they ran at fs_85_1v7_low, the worst crossing on the extracted core, and gave
+    53.80 to 55.04 dBc: sample 3 is 0.2 dB under the 54 dBc limit. This is the same window
+    of M1 at 85 C and 1.7 V that the Follower section's three attempts address, and no
+    further attempt has been made on it.
 
   The tree of the first run was marked dirty because the design notes and the offset
   bench's stop time were edited while it ran, after its offset runs had finished.
