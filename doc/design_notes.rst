@@ -424,6 +424,28 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   CI runs of 42dccbf and 5ec4f48 took 8,802 and 8,077 s of bench CPU in all, against 11,496 s
   for the schematic at 408049d, mostly because mismatch samples of the offset bench now skip the static code runs and the
   wake-up and offset runs end earlier.
+- **Bench CPU above 12,000 s on a slower machine.** The CI run of 9737b56, on an 8-core AMD
+  EPYC machine, took 15,307 s of bench time (offset 8,714 s over 41 runs, sfdr 3,704 s over 13),
+  where the same benches had taken 8,566 s at 25699c5 on the machine before. The circuits
+  were not the cause: ``function`` at tt alone on the idle machine took 86 s of CPU at 25699c5
+  and 82 s at 9737b56, against 46 to 51 s before. On a 2-core machine of this speed CI would
+  pass its 120 minutes. Two changes that leave the figures as they were:
+
+  - ngspice solves with KLU instead of its default sparse solver (``option klu`` in the
+    configuration's ``.spiceinit`` lines): ``function`` at tt 77 s against 70 s with the same
+    SINAD to the last printed digit; ``offset`` at ss_cold sample 4 181 s against 165 s, the
+    same figures.
+  - The offset and wake-up benches write their output, and so cap ngspice's internal step, at
+    200 ps instead of 50 ps. Their figures are held values late in hold, and the clock edges
+    still force short steps where they occur. ``offset`` at ss_cold sample 4 gave 118 s
+    against 181 s with the same trimmed offset (0.9730 mV) and code (33), and the untrimmed
+    offset 0.3 uV apart; at tt the trim step was 0.7263 against 0.7264 mV, and ``wakeup``
+    0.709 us both ways. The same change in ``sfdr`` (ss_hot) cut its time by 43 % but moved
+    SFDR from 59.78 to 59.25 dBc and SINAD from 59.73 to 58.07 dB, and in ``settling`` (20 to
+    50 ps, fs_cold) moved the figure from 1.317 to 1.345 mV, so those keep their steps.
+
+  These timings are single runs in scratch copies of the CI run's decks, with other runs on
+  the machine at the same time.
 
 Calibration
 -----------
