@@ -93,6 +93,8 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 set noisedetail
+* ngspice runs .noise only with its own sparse solver, and the configuration selects KLU
+option sparse
 noise v(outp,outn) vsp {BAND} 1
 setplot noise2
 print onoise_total {" ".join(resistors)}
