@@ -432,9 +432,11 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
   pass its 120 minutes. Two changes that leave the figures as they were:
 
   - ngspice solves with KLU instead of its default sparse solver (``option klu`` in the
-    configuration's ``.spiceinit`` lines): ``function`` at tt 77 s against 70 s with the same
-    SINAD to the last printed digit; ``offset`` at ss_cold sample 4 181 s against 165 s, the
-    same figures.
+    configuration's ``.spiceinit`` lines): ``function`` at tt took 70 s with KLU against 77 s,
+    with the same SINAD to the last printed digit, and ``offset`` at ss_cold sample 4 165 s
+    against 181 s with the same figures. ngspice does not run ``.noise`` with KLU, and the
+    first CI run with it (de63afd) failed at ``noise`` for that reason, so the noise bench
+    selects the sparse solver for its analysis (209.25 uVrms at tt, as before).
   - The offset and wake-up benches write their output, and so cap ngspice's internal step, at
     200 ps instead of 50 ps. Their figures are held values late in hold, and the clock edges
     still force short steps where they occur. ``offset`` at ss_cold sample 4 gave 118 s
@@ -445,7 +447,9 @@ one cell by ``layout/fesk_core.tcl``, and every bench simulates its extraction.
     50 ps, fs_cold) moved the figure from 1.317 to 1.345 mV, so those keep their steps.
 
   These timings are single runs in scratch copies of the CI run's decks, with other runs on
-  the machine at the same time.
+  the machine at the same time. The CI run of 3bf7427, with both changes, took 9,510 s of
+  bench time and 1342 s of wall time, with every row's worst figure as at 9737b56 but for the last digit
+  of ``trim_step`` (0.7263 against 0.7264 mV).
 
 Calibration
 -----------

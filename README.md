@@ -35,7 +35,7 @@ step before the next stage samples it.
 The switches, sampling capacitors, plate switches and followers are drawn as one layout
 (fesk_core, 260.8 x 253.0 um, 65,971 um2), and every row simulates its extraction
 (capacitance only, fingers joined into nf devices). The bias, clock generator, trim DAC and
-comparator are still schematics. Every figure below comes from the CI run of commit 5ec4f48
+comparator are still schematics. Every figure below comes from the CI run of commit 3bf7427
 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20). The worst value over the row's
 corners and mismatch samples is given with the place where it occurred. signoff labels every
 row of `signoff/fesk.toml` "on the schematic", because the blocks outside the core are
@@ -43,41 +43,46 @@ schematics.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
-| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.89 dB | tt | extracted core |
-| function (SINAD, every corner) | >= 50 dB | 58.00 dB | ss_hot | extracted core |
-| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 60.05 dBc | ss_hot | extracted core |
-| sfdr_mismatch (8 samples) | >= 54 dBc | 58.53 dBc | ss_hot, sample 3 | extracted core |
-| sfdr_stretch | >= 60 dBc at tt | 67.92 dBc | tt | extracted core |
-| settling (4.5 ns into hold) | <= 1.75 mV | 1.42 mV | fs_cold | extracted core |
-| offset_trimmed (8 samples a corner) | <= 2 mV | 0.98 mV | ss_cold, sample 4 | extracted core with the logic |
-| offset_untrimmed (reported) | <= 9 mV budget | 1.62 mV | ss_cold, sample 4 | extracted core |
+| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.76 dB | tt | extracted core |
+| function (SINAD, every corner) | >= 50 dB | 57.82 dB | ss_hot | extracted core |
+| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 59.78 dBc | ss_hot | extracted core |
+| sfdr_mismatch (8 samples) | >= 54 dBc | 58.29 dBc | ss_hot, sample 3 | extracted core |
+| sfdr_stretch | >= 60 dBc at tt | 67.78 dBc | tt | extracted core |
+| settling (4.5 ns into hold) | <= 1.75 mV | 1.32 mV | fs_cold | extracted core |
+| offset_trimmed (8 samples a corner) | <= 2 mV | 0.97 mV | ss_cold, sample 4 | extracted core with the logic |
+| offset_untrimmed (reported) | <= 9 mV budget | 1.61 mV | ss_cold, sample 4 | extracted core |
 | trim_step | 0.70 to 0.80 mV | 0.726 mV | tt | extracted core |
 | wakeup | <= 1.0 us | 0.709 us | every corner | extracted core with the logic |
 | power | <= 9 mW | 4.15 mW | tt | extracted core |
 | pd_current | <= 10 uA | 6.88 uA | ff_hot | extracted core |
-| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 208.9 uVrms | tt | extracted core |
+| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 209.3 uVrms | tt | extracted core |
 | stability (held state) | >= 45 deg | 92.3 deg | ff_hot | extracted core |
 | stability_held_common_mode | >= 45 deg | 92.3 deg | ff_hot | extracted core |
 | stress | <= 1.95 V | 1.940 V | ff_hot | extracted core |
-| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.864, missed | ff_hot | extracted core alone |
+| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.870, missed | ff_hot | extracted core alone |
 | DRC (KLayout deck and Magic's full rules), LVS | 0 errors, match | 0, match | fesk_core | layout |
 | model_sfdr | <= 3 dB | not built | | |
 | cal_bench, cal_reset | 0 | not built | | |
 | cal_setup_slack, cal_hold_slack, cal_route | >= 0 ns, 0 | not built | | |
 
 Both configurations ended SIGNOFF OPEN: every failing item stands in `signoff/pending` with
-its reason, and both planted faults were caught. `make crossed` at commit e58e808, whose
-circuits are those of that CI run, ran the blocks' benches at the 32 crossed corners on the
-extracted core (`doc/crossed_corners.rst`). SFDR is at least 54.75 dBc and SINAD at least
-54.07 dB (both at fs_85_1v7_low), settling misses at 14 crossings, and the trimmed offset gave
-no value there (see `signoff/pending`).
+its reason, and both planted faults were caught. core_gain stays below 0.90 after three
+attempts; the design notes (Drawn core) give them and why wiring alone cannot reach it.
+`make crossed` at commit b8ed426, whose circuits are those of that CI run (its benches still
+used ngspice's default solver and 50 ps steps), ran the blocks'
+benches at the 32 crossed corners on the extracted core (`doc/crossed_corners.rst`). SFDR is at
+least 54.68 dBc and SINAD at least 54.03 dB (both at fs_85_1v7_low), and the trimmed offset
+meets 2 mV at every crossing; settling misses at 14 crossings, and one of four fixed-seed
+mismatch samples at fs_85_1v7_low gives 53.80 dBc against 54 dBc (see `signoff/pending`).
 
-That run took 1103 s of wall time on 8 cores, and its benches took 8,077 s in all (offset
-4,791 s over 41 runs, sfdr 1,923 s over 13, wakeup 668 s, function 264 s, stress 253 s). With
-every core busy the whole macro ran at 100 to 175 s of CPU per simulated microsecond. Alone on
-an idle core, `signoff sim signoff/fesk.toml function --corner tt` took 51 s for 0.44 us on the
-first extraction of the core (commit afda7c5), against 46 s on the schematic at commit 6ea8dee.
-`make test` prints the time of every bench.
+That CI run took 1342 s of wall time on 8 cores, and its benches took 9,510 s in all (offset
+4,615 s over 41 runs, sfdr 2,974 s over 13, wakeup 758 s, stress 461 s, function 358 s). Each
+bench's time is the wall time of its ngspice runs, 8 at a time. On this machine (8-core AMD
+EPYC) the same benches had taken 15,307 s at commit 9737b56, before ngspice solved with KLU and
+the offset and wake-up benches wrote their output every 200 ps instead of every 50 ps; the
+design notes (Drawn core, bench CPU) give the runs that compared the figures both ways. Alone on
+the idle machine, `signoff sim signoff/fesk.toml function --corner tt` took 82 s of CPU for
+0.44 us at 9737b56, before KLU. `make test` prints the time of every bench.
 
 ## Use
 
