@@ -17,6 +17,11 @@ from fesk.waveform import read_wrdata, sample_at  # noqa: E402
 PERIOD = 10e-9
 HELD_AT = 9.5e-9  # late in hold, before the next track
 LSB = 0.9 / 256
+# Output step, and with it ngspice's largest internal step, of the benches whose figures are
+# held values late in hold (offset, wake-up); the clock edges still force short steps where
+# they occur. At ss_cold sample 4 of offset, 200 ps gave the same trimmed offset (0.9730 mV)
+# and code (33) as 50 ps, and an untrimmed offset 0.3 uV apart, in 35 % less CPU time.
+HELD_STEP = "200p"
 
 CODE_BITS = ["t0", "t1", "t2", "t3", "t4", "t5"]
 

@@ -5,17 +5,12 @@ import os
 
 import numpy as np
 
-from deck import (HELD_AT, LSB, PERIOD, BenchError, calibration_logic, code_of, environment, finish,
-                  held_samples, macro_deck, run)
+from deck import (HELD_AT, HELD_STEP, LSB, PERIOD, BenchError, calibration_logic, code_of, environment,
+                  finish, held_samples, macro_deck, run)
 from fesk.waveform import read_wrdata
 
 RELEASE = 20.5e-9
 STOP = 0.84e-6
-# Output step, and with it ngspice's largest internal step. Every figure here is a held value
-# late in hold, and the clock edges force short steps where they occur; at ss_cold sample 4
-# 200 ps gave the same trimmed offset (0.9730 mV) and code (33) as 50 ps, and an untrimmed
-# offset 0.3 uV apart, in 35 % less CPU time.
-STEP = "200p"
 CONTROLS = ["park", "ready", "sat"] + [f"t{bit}" for bit in range(6)]
 
 ZERO_INPUT = """* INPUT: BOTH SIDES AT THE COMMON MODE THROUGH 50 OHM
@@ -40,7 +35,7 @@ ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
 * CALIBRATION LOGIC
 {calibration_logic()}"""
     control = f"""save v(outp) v(outn) {" ".join(f"v({name})" for name in CONTROLS)}
-tran {STEP} {STOP}
+tran {HELD_STEP} {STOP}
 wrdata difference.txt v(outp)-v(outn)
 wrdata controls.txt {" ".join(f"v({name})" for name in CONTROLS)}"""
     run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, control))
@@ -95,7 +90,7 @@ vs2 s2_reset 0 0
     for index, code in enumerate(codes):
         if index:
             steps.append(f"alterparam code={code}\nreset")
-        steps.append(f"tran {STEP} {stop}\nwrdata code{code}.txt v(outp)-v(outn)")
+        steps.append(f"tran {HELD_STEP} {stop}\nwrdata code{code}.txt v(outp)-v(outn)")
     control = "save v(outp) v(outn)\n" + "\n".join(steps)
     run(folder, "codes", macro_deck("Fesk offset: static trim codes", sources, control))
 

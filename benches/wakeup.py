@@ -3,15 +3,12 @@
 
 import numpy as np
 
-from deck import (LSB, PERIOD, BenchError, calibration_logic, environment, finish, held_samples,
+from deck import (HELD_STEP, LSB, PERIOD, BenchError, calibration_logic, environment, finish, held_samples,
                   macro_deck, run)
 from fesk.waveform import read_wrdata
 
 RELEASE = 20.5e-9
 STOP = 1.1e-6
-# Output step, and with it ngspice's largest internal step: the figure is read from held values
-# late in hold, on whole clock periods, as in the offset bench.
-STEP = "200p"
 SETTLED_PERIODS = 8
 DIFFERENTIAL_INPUT = 0.2  # V, a DC level well inside full scale
 
@@ -36,7 +33,7 @@ ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
 * CALIBRATION LOGIC
 {calibration_logic()}"""
     control = f"""save v(outp) v(outn) v(ready)
-tran {STEP} {STOP}
+tran {HELD_STEP} {STOP}
 wrdata difference.txt v(outp)-v(outn)
 wrdata ready.txt v(ready)"""
     run(folder, "wakeup", macro_deck("Fesk wakeup: power-down release with calibration", sources, control))

@@ -235,14 +235,13 @@ proc mos {name x y {gateside top} {tie E}} {
     return [dict create E [list $eleft $yE] O [list $oright $yO] G [list $gx $gy] T $tap]
 }
 
-# Place a MOS and hook its terminals to channel tracks: the nets of E, O, G and T in that
-# order, "-" leaving a terminal alone.
+# Place a MOS and hook its terminals to channel tracks: nets lists the nets of E, O, G and T in
+# that order, as many as are hooked up.
 proc mos_on {name x y nets {gateside top} {tie E}} {
     set m [mos $name $x $y $gateside $tie]
-    foreach key {E O G T} net $nets {
-        if {$net ne "" && $net ne "-"} { hookup $net [dict get $m $key] }
+    foreach key [lrange {E O G T} 0 [llength $nets]-1] net $nets {
+        hookup $net [dict get $m $key]
     }
-    return $m
 }
 
 # deep n-well with the kit's n-well ring and ring tap
