@@ -44,14 +44,25 @@ def environment():
     return folder, vdd, float(os.environ.get("SIGNOFF_DVDD", vdd))
 
 
-def macro_deck(title, sources, control):
+def analog_macro(inside=""):
+    """The macro's netlist lines, with bench-only elements added inside it where given."""
+    path = ROOT / "spice" / "fesk_analog.spice"
+    if not inside:
+        return f".include {path}"
+    text = path.read_text()
+    if ".ends fesk_analog" not in text:
+        raise BenchError(f"{path} has no .ends fesk_analog")
+    return text.replace(".ends fesk_analog", f"* BENCH ONLY\n{inside}\n.ends fesk_analog")
+
+
+def macro_deck(title, sources, control, inside=""):
     """A deck around the whole macro with 1 pF on each output."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/fesk_analog.spice
+{analog_macro(inside)}
 
 * SUPPLIES
 vavdd avdd 0 {{vdd}}

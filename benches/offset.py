@@ -24,7 +24,7 @@ vclk clksrc 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)
 rclk clksrc clk 50"""
 
 
-def calibration_run(folder, dvdd):
+def calibration_run(folder, dvdd, inside=""):
     """Power-down release, calibration, then normal track and hold with zero input."""
     sources = f"""{ZERO_INPUT}
 
@@ -38,7 +38,7 @@ ibias ibias 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} 10u)
 tran {HELD_STEP} {STOP}
 wrdata difference.txt v(outp)-v(outn)
 wrdata controls.txt {" ".join(f"v({name})" for name in CONTROLS)}"""
-    run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, control))
+    run(folder, "calibration", macro_deck("Fesk offset: calibration run", sources, control, inside))
 
     time, levels = read_wrdata(folder / "controls.txt", columns=2 * len(CONTROLS))
     levels = dict(zip(CONTROLS, levels))
@@ -69,32 +69,43 @@ wrdata controls.txt {" ".join(f"v({name})" for name in CONTROLS)}"""
     }
 
 
-def static_code_runs(folder, codes, settle=100e-9, count=5):
-    """Normal track and hold with the trim bits held by the bench at each code."""
+def static_code_runs(folder, codes, settle=100e-9, count=5, inside="", park=False):
+    """Held outp - outn with the trim bits held by the bench at each code.
+
+    In normal track and hold every held sample counts. In park, S2 re-references B one period
+    and opens, and the held sample is read where the comparator would decide, a period later.
+    """
     bits = "\n".join(
         f"vt{bit} t{bit} 0 {{dvdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
         for bit in range(6))
+    if park:
+        reset_end = settle - 2 * PERIOD + 0.2e-9
+        controls = (f"vpark park 0 {{dvdd}}\n"
+                    f"vs2 s2_reset 0 pwl(0 {{dvdd}} {reset_end} {{dvdd}} {reset_end + 100e-12} 0)")
+        first, count, name, wave = settle - PERIOD, 1, "park", "park"
+    else:
+        controls = "vpark park 0 0\nvs2 s2_reset 0 0"
+        first, name, wave = settle, "codes", "code"
     sources = f"""{ZERO_INPUT}
 
-* NORMAL TRACK AND HOLD, TRIM BITS FROM THE BENCH
+* TRIM BITS FROM THE BENCH
 .param code={codes[0]}
 ibias ibias 0 10u
 vpd pd 0 0
-vpark park 0 0
 vswap swap 0 0
 vcmpen cmp_en 0 0
-vs2 s2_reset 0 0
+{controls}
 {bits}"""
-    stop = settle + (count + 1) * PERIOD
+    stop = first + (count + 1) * PERIOD
     steps = []
     for index, code in enumerate(codes):
         if index:
             steps.append(f"alterparam code={code}\nreset")
-        steps.append(f"tran {HELD_STEP} {stop}\nwrdata code{code}.txt v(outp)-v(outn)")
+        steps.append(f"tran {HELD_STEP} {stop}\nwrdata {wave}{code}.txt v(outp)-v(outn)")
     control = "save v(outp) v(outn)\n" + "\n".join(steps)
-    run(folder, "codes", macro_deck("Fesk offset: static trim codes", sources, control))
+    run(folder, name, macro_deck(f"Fesk offset: static trim codes, {name}", sources, control, inside))
 
-    return {code: held_samples(folder, f"code{code}.txt", settle, count)[1].mean() for code in codes}
+    return {code: held_samples(folder, f"{wave}{code}.txt", first, count)[1].mean() for code in codes}
 
 
 def main():
