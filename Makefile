@@ -94,7 +94,8 @@ build/extracted_merged/%.spice: build/layout/%.gds build/lvs/%.spice layout/extr
 
 # REVIEW RUNS
 # Outside CI: the runs that answer the design review, each bench at the corners it names. The table
-# is written whatever the runs show, and the target fails when one of them could not run.
+# is written whatever the runs show, and the target fails when one of them could not run. A subset
+# can be rerun with REVIEW_RUNS; each section of the table names the commit of its own run.
 .PHONY: review
 REVIEW_RUNS := hold_common_mode:tt,ss_cold,fs_cold,ff_hot vcmi_high:ss_cold vcmi_low:ss_cold \
                forced_offset:tt code_sweep:tt,ss_cold,fs_cold,ss_hot,ff_hot
@@ -102,11 +103,10 @@ review: all
 	@mkdir -p build/review
 	status=0; for run in $(REVIEW_RUNS); do \
 	    bench=$${run%%:*}; corners=$${run#*:}; \
+	    echo "$$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" > build/review/$$bench.run; \
 	    signoff sim sweeps/review.toml $$bench --corner $$corners -j 3 --out build/review/$$bench \
 	        > build/review/$$bench.log 2>&1 || status=1; \
 	    tail -n 2 build/review/$$bench.log; \
 	done; \
-	python3 sweeps/review_table.py build/review \
-	    --run "\`\`make review\`\` at commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)" \
-	    --output doc/review_runs.rst || exit 1; \
+	python3 sweeps/review_table.py build/review --output doc/review_runs.rst || exit 1; \
 	exit $$status

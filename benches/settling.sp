@@ -45,6 +45,7 @@ cloadn outn 0 1p
 save v(outp) v(outn)
 run
 let held = v(outp) - v(outn)
+wrdata settling.txt held
 meas tran positive_early find held at=29.45n
 meas tran positive_late find held at=74.85n
 meas tran negative_early find held at=84.45n

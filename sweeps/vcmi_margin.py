@@ -18,15 +18,25 @@ MACRO_LINE = ".include $ROOT/spice/fesk_analog.spice"
 SAMPLES, CYCLES, FIRST = 128, 61, 100e-9
 
 
-def sfdr_deck(inside, analysis):
-    """benches/sfdr.sp on the corner's netlists, with bench-only elements in the macro."""
+ANALYSIS = ".tran 50p 1.4u"
+CONTROL = "run\nwrdata held.txt v(outp)-v(outn)"
+
+
+def sfdr_deck(inside, operating_point=False):
+    """benches/sfdr.sp on the corner's netlists, with bench-only elements in the macro.
+
+    For the operating point the analysis moves into the control block, because a batch run of
+    .op prints every device's model parameters.
+    """
     text = (ROOT / "benches" / "sfdr.sp").read_text()
-    if MACRO_LINE not in text or ".tran 50p 1.4u" not in text:
+    if MACRO_LINE not in text or ANALYSIS not in text or CONTROL not in text:
         raise BenchError("benches/sfdr.sp no longer has the lines that this sweep replaces")
-    title, body = text.split("\n", 1)
     macro = (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
              + analog_macro(inside))
-    return f"{title}\n" + body.replace(MACRO_LINE, macro).replace(".tran 50p 1.4u", analysis)
+    text = text.replace(MACRO_LINE, macro)
+    if operating_point:
+        text = text.replace(ANALYSIS, "").replace(CONTROL, "op\nprint v(xdut.vcmi)")
+    return text
 
 
 def main():
@@ -36,8 +46,7 @@ def main():
     folder, _, _ = environment()
 
     # OWN LEVEL
-    log = run(folder, "level", sfdr_deck("", ".op").replace("wrdata held.txt v(outp)-v(outn)",
-                                                           "print v(xdut.vcmi)"))
+    log = run(folder, "level", sfdr_deck("", operating_point=True))
     found = [line for line in log.splitlines() if line.lower().startswith("v(xdut.vcmi) =")]
     if len(found) != 1:
         raise BenchError("the operating point printed no single v(xdut.vcmi)")
@@ -45,7 +54,7 @@ def main():
 
     # SPECTRUM WITH VCMI FORCED
     forced = level + shift
-    run(folder, "forced", sfdr_deck(f"vforce vcmi avss dc {forced:.6f}", ".tran 50p 1.4u"))
+    run(folder, "forced", sfdr_deck(f"vforce vcmi avss dc {forced:.6f}"))
     time, (difference,) = read_wrdata(folder / "held.txt")
     held = sample_at(time, difference, FIRST + PERIOD * np.arange(SAMPLES) + HELD_AT)
     result = analyse(held, SAMPLES, CYCLES, full_scale=0.9)
