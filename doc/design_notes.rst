@@ -461,6 +461,19 @@ Calibration
   not symmetric (the two search results summed to -0.3 to -3.4 mV instead of 0), so the
   average did not cancel it. A larger offset also widens the codes' curvature residue.
 
+- **Trim range at the cold and slow corners.** ``make review`` at 4e5995b swept all 64
+  codes in normal hold (Review runs, trim transfer). The side that corrects a positive
+  offset, V(32) - V(63), is 18.65 mV at tt and 15.89 mV at ss_cold, against the 16 mV that
+  an untrimmed offset of 9 mV and a comparator offset of 7 mV would need, so one search
+  would saturate at that budget's edge. The offsets measured on the circuit are well inside
+  it (untrimmed at most 1.61 mV over 40 samples in CI, comparator 5.6 mV at 3 sigma). The
+  step runs from 0.30 to 1.14 mV across codes and corners and never changes sign.
+- **Park against normal hold.** With a +9.7 mV offset forced by current drawn from X of the
+  follower that drives outp, calibration at tt chose code 46, the best code of the 64-code
+  sweep in normal hold, and left 0.265 mV. The step measured in park and in hold differ by
+  0.1 %, so re-referencing B through S2 after each trim update removes the park error that
+  the first plan had (design review, R4).
+
 Comparator and clock generator
 ------------------------------
 
@@ -481,6 +494,17 @@ Comparator and clock generator
   the same samples (``offset`` at tt).
 - **Comparator noise.** The estimate was 0.33 mVrms. 42 fF on each integration node and a
   2 um tail bring it to 0.25 mVrms (a .noise estimate over the measured integration time).
+
+Hold common mode
+----------------
+
+- **B's common mode in hold lower than estimated.** With a full-scale input, B's common mode
+  late in hold sits 60 to 95 mV below VCMI (``make review`` at 4e5995b, tt, ss_cold,
+  fs_cold and ff_hot), where the plan estimated 20 to 45 mV from S1's injection and
+  feedthrough alone. VCMI comes from a replica of M1 and is set for the held level, so the
+  window still holds: SFDR at ss_cold is 68.2 dBc with VCMI forced 30 mV high and 66.7 dBc
+  with it 30 mV low, against 68.07 dBc at its own level in the CI run of 6afc68c. The lowest B
+  there is 0.11 V at ss_cold.
 
 Benches
 -------

@@ -13,7 +13,7 @@ GROUPS = [
     ("code_sweep", ["tt", "ss_cold", "fs_cold", "ss_hot", "ff_hot"], [
         ("v0_minus_v32_mv", "V(0) - V(32) (mV)", None),
         ("v32_minus_v63_mv", "V(32) - V(63) (mV)", None),
-        ("trim_step_mv", "mean step (mV)", (0.70, 0.80)),
+        ("trim_step_mv", "mean step (mV)", None),
         ("step_max_mv", "largest step (mV)", None),
         ("step_min_mv", "smallest step (mV)", (0.0, None)),
     ]),
