@@ -60,6 +60,12 @@ build/cosim/fesk_cal_cosim.so: rtl/fesk_cal_cosim.v rtl/fesk_cal.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/fesk_cal_cosim.v ../../rtl/fesk_cal.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# CALIBRATION LOGIC FLOW
+# The stock OpenROAD flow on sky130_fd_sc_hd, into build/flow.
+.PHONY: flow
+flow:
+	python3 flow/cal_flow.py
+
 # TESTS
 BENCHES := function sfdr settling offset wakeup power pdcurrent noise stability stress
 
