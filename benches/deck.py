@@ -44,14 +44,20 @@ def environment():
     return folder, vdd, float(os.environ.get("SIGNOFF_DVDD", vdd))
 
 
-def macro_deck(title, sources, control):
-    """A deck around the whole macro with 1 pF on each output."""
+def macro_deck(title, sources, control, analog=None, probes=()):
+    """A deck around the whole macro with 1 pF on each output.
+
+    analog names a copy of the macro to simulate in place of spice/fesk_analog.spice, with the
+    inner nets in probes brought out as extra ports of the same names.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    cell = "fesk_analog" if analog is None else Path(analog).stem
+    extra = "".join(f" {net}" for net in probes)
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/fesk_analog.spice
+.include {analog or f"{ROOT}/spice/fesk_analog.spice"}
 
 * SUPPLIES
 vavdd avdd 0 {{vdd}}
@@ -60,8 +66,8 @@ vdvdd dvdd 0 {{dvdd}}
 
 {sources}
 
-xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss
-+ fesk_analog
+xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss{extra}
++ {cell}
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -10,8 +10,14 @@ module fesk_model #(
     parameter real TRIM_UNIT     = 0.01457,  // DAC unit over M1's own current
     parameter real NOISE_RMS     = 0.0,      // held-sample noise of outp - outn, V
     parameter real SETTLE_ERROR  = 0.0,      // fraction of the held step still missing at the instant
+    parameter real SETTLE_CURVE  = 0.0,      // growth of that fraction with the step squared, 1/V^2
     parameter real CMP_OFFSET    = 0.0,      // comparator offset, V
     parameter real CMP_NOISE_RMS = 0.0,      // comparator input noise, V
+    parameter real CS            = 1.0e-12,  // sampling capacitance of each side, F
+    parameter real SOURCE_R      = 50.0,     // source resistance of each input, ohm
+    parameter real RON           = 0.0,      // S1 at the input common mode, ohm
+    parameter real RON_SLOPE     = 0.0,      // ohm/V against the side's input less its common mode
+    parameter real RON_CURVE     = 0.0,      // ohm/V^2
     parameter int  SEED          = 1
 ) (
     input  logic       clk,
@@ -29,6 +35,7 @@ module fesk_model #(
     // PARAMETERS
     // A testbench may overwrite these before pd falls.
     real gain, cubic, offset, trim_scale, trim_unit, noise_rms, settle_error, cmp_offset, cmp_noise_rms;
+    real settle_curve, cs, source_r, ron, ron_slope, ron_curve;
     int  seed;
 
     initial begin
@@ -39,8 +46,14 @@ module fesk_model #(
         trim_unit     = TRIM_UNIT;
         noise_rms     = NOISE_RMS;
         settle_error  = SETTLE_ERROR;
+        settle_curve  = SETTLE_CURVE;
         cmp_offset    = CMP_OFFSET;
         cmp_noise_rms = CMP_NOISE_RMS;
+        cs            = CS;
+        source_r      = SOURCE_R;
+        ron           = RON;
+        ron_slope     = RON_SLOPE;
+        ron_curve     = RON_CURVE;
         seed          = SEED;
     end
 
@@ -59,6 +72,43 @@ module fesk_model #(
         return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
     endfunction
 
+    // TRACKING
+    // Each side's plate lags its input by (source + S1) Cs, and S1's resistance moves with that
+    // side's input, so the held sample is the input a signal-dependent time earlier. Over tens of
+    // picoseconds the lag is the input's slope times the time constant.
+    real     last_vin, slope;
+    realtime last_change, interval;
+
+    initial begin
+        last_vin    = 0.0;
+        slope       = 0.0;
+        last_change = 0;
+        interval    = 0;
+    end
+
+    always @(vin) begin
+        if ($realtime > last_change) begin
+            interval = $realtime - last_change;
+            slope    = (vin - last_vin) / (interval * 1.0e-12);
+        end
+        last_vin    = vin;
+        last_change = $realtime;
+    end
+
+    // An input that has stood still for longer than its last update interval is flat, so a
+    // testbench that steps vin and then holds it sees no lag.
+    function automatic real rate();
+        return $realtime - last_change <= interval ? slope : 0.0;
+    endfunction
+
+    function automatic real time_constant(input real side);
+        return cs * (source_r + ron + ron_slope * side + ron_curve * side ** 2);
+    endfunction
+
+    function automatic real tracked(input real v, input real rate);
+        return v - 0.5 * (time_constant(0.5 * v) + time_constant(-0.5 * v)) * rate;
+    endfunction
+
     // HELD SAMPLE
     // In park S1 stays open and S3 shorts both inputs, so the held sample is the offset alone.
     real sampled, rest, held;
@@ -67,10 +117,10 @@ module fesk_model #(
         if (pd) begin
             vout <= 0.0;
         end else begin
-            sampled = park ? 0.0 : vin;
+            sampled = park ? 0.0 : tracked(vin, rate());
             rest    = offset + trim_offset(trim);
             held    = gain * (sampled + cubic * sampled ** 3) + gaussian(noise_rms);
-            vout    <= rest + (1.0 - settle_error) * held;
+            vout    <= rest + (1.0 - settle_error - settle_curve * held ** 2) * held;
         end
     end
 
