@@ -37,6 +37,8 @@ RON_CURRENT = 300e-6
 RON_LOADED_AT = 3.9e-9  # into track, late in the test current
 RON_BASELINE_AT = 4.6e-9  # into track, after the test current and before S2 opens
 FOLLOWER_SWEEP = 0.45  # V of b_n - b_p either side of zero
+FOLLOWER_STEP = 0.025
+TRIM_STEP = 3  # codes
 AC_FREQUENCY = 10e6
 
 CLOCK = "vclk clksrc 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)\nrclk clksrc clk 50"
@@ -186,10 +188,12 @@ ebp bpd bcm bdiff 0 -0.5
 ebn bnd bcm bdiff 0 0.5
 vsensep bpd b_p 0
 vsensen bnd b_n 0"""
-    control = f"""option reltol=1e-6
-dc vbdiff {-FOLLOWER_SWEEP} {FOLLOWER_SWEEP} 0.005
+    # With KLU nearly every point of these sweeps fell back to gmin stepping (36 s for the follower
+    # sweep against 15 s with the sparse solver, at tt), so this deck selects ngspice's own solver.
+    control = f"""option sparse
+dc vbdiff {-FOLLOWER_SWEEP} {FOLLOWER_SWEEP} {FOLLOWER_STEP}
 wrdata follower.txt v(outp)-v(outn)
-dc vcode 0 63 1
+dc vcode 0 63 {TRIM_STEP}
 wrdata trim.txt v(outp)-v(outn)
 ac lin 3 {AC_FREQUENCY / 2:g} {AC_FREQUENCY * 1.5:g}
 wrdata sampling.txt i(vsensep) i(vsensen)"""
