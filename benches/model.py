@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -41,7 +42,7 @@ FOLLOWER_STEP = 0.025
 TRIM_STEP = 3  # codes
 AC_FREQUENCY = 10e6
 
-CLOCK = "vclk clksrc 0 pulse({dvdd} 0 4.9n 100p 100p 4.9n 10n)\nrclk clksrc clk 50"
+LEVEL_CHANGE = 6e-9  # into the period before the level's own track, so in hold
 
 
 # NETLIST COPIES
@@ -76,6 +77,17 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
+def normal_operation():
+    return f"""* CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
+vclk clksrc 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
+
+* NORMAL TRACK AND HOLD AT THE RESET CODE 32
+ibias ibias 0 10u
+vpd pd 0 0
+{held_controls()}"""
+
+
 def inputs(positive, negative):
     return f"""* INPUT, 50 OHM A SIDE
 vsp sp 0 {positive}
@@ -85,11 +97,11 @@ rsn sn inn {SOURCE_R:g}"""
 
 
 # BLOCK RUNS
-def staircase(levels, first, change_at):
-    """PWL inputs of both sides, one differential level a period from period first on."""
+def staircase(levels):
+    """PWL inputs of both sides, one differential level a period from FIRST_PERIOD on."""
     positive, negative = [(0, COMMON_MODE)], [(0, COMMON_MODE)]
     for index, level in enumerate(levels):
-        change = (first + index) * PERIOD + change_at
+        change = (FIRST_PERIOD + index - 1) * PERIOD + LEVEL_CHANGE
         positive += [(change, positive[-1][1]), (change + 0.1e-9, COMMON_MODE + level / 2)]
         negative += [(change, negative[-1][1]), (change + 0.1e-9, COMMON_MODE - level / 2)]
     return pwl(positive), pwl(negative)
@@ -97,16 +109,7 @@ def staircase(levels, first, change_at):
 
 def held_run(folder, analog):
     """One held sample at each DC input level: the sampler's transfer and the output at the instant."""
-    # Each level arrives in the hold before its own track.
-    sources = f"""{inputs(*staircase(HELD_LEVELS, FIRST_PERIOD, -4e-9))}
-
-* CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
-{CLOCK}
-
-* NORMAL TRACK AND HOLD AT THE RESET CODE 32
-ibias ibias 0 10u
-vpd pd 0 0
-{held_controls()}"""
+    sources = f"{inputs(*staircase(HELD_LEVELS))}\n\n{normal_operation()}"
     stop = (FIRST_PERIOD + HELD_LEVELS.size) * PERIOD
     control = f"""save v(outp) v(outn) v(b_p) v(b_n)
 tran 20p {stop:.6g}
@@ -127,19 +130,13 @@ def resistance_run(folder, analog):
     start = FIRST_PERIOD * PERIOD
     stop = start + RON_LEVELS.size * PERIOD
     test = f"pulse(0 {RON_CURRENT:g} {start + 1.5e-9:.6g} 100p 100p 2.4n {PERIOD:g})"
-    sources = f"""{inputs(*staircase(2 * RON_LEVELS, FIRST_PERIOD, -4e-9))}
+    sources = f"""{inputs(*staircase(2 * RON_LEVELS))}
 
 * TEST CURRENT FROM EACH A, MID-TRACK ONLY
 itestp a_p avss {test}
 itestn a_n avss {test}
 
-* CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
-{CLOCK}
-
-* NORMAL TRACK AND HOLD AT THE RESET CODE 32
-ibias ibias 0 10u
-vpd pd 0 0
-{held_controls()}"""
+{normal_operation()}"""
     control = f"""save v(inp) v(inn) v(a_p) v(a_n)
 tran 20p {stop:.6g}
 wrdata drop.txt v(inp)-v(a_p) v(inn)-v(a_n)"""
@@ -180,7 +177,7 @@ vs2 s2_reset 0 0
 vcode code 0 32
 {bits}
 
-* A HELD AT THE COMMON MODE, AC FOR THE CAPACITANCE; B DRIVEN AROUND ITS HELD LEVEL
+* A AT THE COMMON MODE WITH AC, B DRIVEN ALONG ITS HELD PATH
 vap a_p 0 dc {COMMON_MODE} ac 1
 vbdiff bdiff 0 0
 bbcm bcm 0 v={law}
@@ -228,16 +225,8 @@ def transistor_sfdr(folder):
     samples, cycles = SFDR_RECORD
     tone = cycles / samples / PERIOD
     amplitude = AMPLITUDE / 2
-    sources = f"""{inputs(f"sin({COMMON_MODE} {amplitude:.9g} {tone:.9g})",
-                      f"sin({COMMON_MODE} {-amplitude:.9g} {tone:.9g})")}
-
-* CLOCK, TRACK WHILE HIGH, STARTING IN TRACK
-{CLOCK}
-
-* NORMAL TRACK AND HOLD AT THE RESET CODE 32
-ibias ibias 0 10u
-vpd pd 0 0
-{held_controls()}"""
+    sources = inputs(f"sin({COMMON_MODE} {amplitude:.9g} {tone:.9g})",
+                     f"sin({COMMON_MODE} {-amplitude:.9g} {tone:.9g})") + "\n\n" + normal_operation()
     control = f"""save v(outp) v(outn)
 tran 50p {SFDR_STOP:g}
 wrdata held.txt v(outp)-v(outn)"""
@@ -254,11 +243,10 @@ def model_record(folder, parameters, samples, cycles, name):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     program = folder / "model_tb.vvp"
-    if not program.is_file():
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches" / "model_tb.sv"),
-                                   str(ROOT / "rtl" / "fesk_model.sv")], capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches" / "model_tb.sv"),
+                               str(ROOT / "rtl" / "fesk_model.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
     record = folder / name
     record.unlink(missing_ok=True)
     arguments = [f"+{key}={value:.12g}" for key, value in parameters.items()]
@@ -276,7 +264,7 @@ def main():
     folder, _, _ = environment()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     analog = folder / f"{ANALOG_COPY}.spice"
-    analog.write_text(probed_copies(open(os.environ["SIGNOFF_NETLIST"]).read(),
+    analog.write_text(probed_copies(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                     (ROOT / "spice" / "fesk_analog.spice").read_text()))
 
     # BLOCK RUNS

@@ -105,8 +105,8 @@ module fesk_model #(
         return cs * (source_r + ron + ron_slope * side + ron_curve * side ** 2);
     endfunction
 
-    function automatic real tracked(input real v, input real rate);
-        return v - 0.5 * (time_constant(0.5 * v) + time_constant(-0.5 * v)) * rate;
+    function automatic real tracked(input real v, input real input_slope);
+        return v - 0.5 * (time_constant(0.5 * v) + time_constant(-0.5 * v)) * input_slope;
     endfunction
 
     // HELD SAMPLE

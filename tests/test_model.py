@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -208,3 +210,33 @@ def test_model_record_fails_without_a_parameter(tmp_path):
     del parameters["settle_curve"]
     with pytest.raises(BenchError, match="settle_curve"):
         model.model_record(tmp_path, parameters, 128, 61, "missing.txt")
+
+
+STEP_BENCH = """
+`timescale 1ps / 1ps
+module step_tb;
+    logic clk = 1'b1, pd = 1'b1, cmp;
+    real vin = 0.0, vout;
+    fesk_model #(.GAIN(0.9), .RON(1.0e3), .CS(1.0e-12)) dut (
+        .clk(clk), .pd(pd), .vin(vin), .trim(6'd32), .park(1'b0), .swap(1'b0), .cmp_en(1'b0),
+        .s2_reset(1'b0), .vout(vout), .cmp(cmp));
+    always #5000 clk = ~clk;
+    initial begin
+        #20000 pd = 1'b0;
+        #1 vin = 0.1;
+        #2 vin = 0.2;
+        @(negedge clk) #100 $display("held %.9f", vout);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_sees_no_lag_once_a_step_has_settled(tmp_path):
+    bench = tmp_path / "step_tb.sv"
+    bench.write_text(STEP_BENCH)
+    program = tmp_path / "step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench), str(model.ROOT / "rtl" / "fesk_model.sv")],
+                   check=True)
+    printed = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout
+    assert float(re.search(r"held (\S+)", printed)[1]) == pytest.approx(0.9 * 0.2, abs=1e-9)
