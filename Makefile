@@ -61,7 +61,7 @@ build/cosim/fesk_cal_cosim.so: rtl/fesk_cal_cosim.v rtl/fesk_cal.sv
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 # TESTS
-BENCHES := function sfdr settling offset wakeup power pdcurrent noise stability stress
+BENCHES := function sfdr settling offset wakeup power pdcurrent noise stability stress model
 
 .PHONY: test typical
 test: all

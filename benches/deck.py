@@ -82,10 +82,11 @@ set num_threads=1
 
 
 def held_controls(park=False, code=32):
-    """Logic inputs that the bench holds: park, swap, cmp_en, s2_reset and the trim bits."""
+    """Logic inputs that the bench holds: park, swap, cmp_en, s2_reset and, unless code is None, the trim bits."""
     levels = {"park": park, "swap": False, "cmp_en": False, "s2_reset": False}
     lines = [f"v{name} {name} 0 {'{dvdd}' if high else 0}" for name, high in levels.items()]
-    lines += [f"v{bit} {bit} 0 {'{dvdd}' if code >> index & 1 else 0}" for index, bit in enumerate(CODE_BITS)]
+    if code is not None:
+        lines += [f"v{bit} {bit} 0 {'{dvdd}' if code >> index & 1 else 0}" for index, bit in enumerate(CODE_BITS)]
     return "\n".join(lines)
 
 

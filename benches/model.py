@@ -168,10 +168,7 @@ vclk clksrc 0 0
 rclk clksrc clk 50
 ibias ibias 0 10u
 vpd pd 0 0
-vpark park 0 0
-vswap swap 0 0
-vcmpen cmp_en 0 0
-vs2 s2_reset 0 0
+{held_controls(code=None)}
 
 * TRIM CODE AS A SWEPT LEVEL
 vcode code 0 32
@@ -193,30 +190,18 @@ wrdata follower.txt v(outp)-v(outn)
 dc vcode 0 63 {TRIM_STEP}
 wrdata trim.txt v(outp)-v(outn)
 ac lin 3 {AC_FREQUENCY / 2:g} {AC_FREQUENCY * 1.5:g}
-wrdata sampling.txt i(vsensep) i(vsensen)"""
+wrdata sampling.txt imag(i(vsensep)) imag(i(vsensen))"""
     run(folder, "static", macro_deck("Fesk model: follower, trim and sampling capacitance in hold",
                                      sources, control, analog, PROBES))
 
     difference, (follower,) = read_wrdata(folder / "follower.txt")
     codes, (trim,) = read_wrdata(folder / "trim.txt")
-    values = [capacitance(current, frequency) for frequency, current in read_currents(folder / "sampling.txt")]
+    frequency, currents = read_wrdata(folder / "sampling.txt", columns=4)
+    values = [capacitance(current, at) for side in currents for current, at in zip(side, frequency)]
     if np.ptp(values) > 0.01 * np.mean(values):
         raise BenchError("the sampling capacitance moves by more than 1 % across "
                          f"{AC_FREQUENCY / 2e6:g} to {AC_FREQUENCY * 1.5e-6:g} MHz or between the sides")
     return difference, follower, np.round(codes), trim, float(np.mean(values))
-
-
-def read_currents(path):
-    """Frequency and complex current of each sensed side from an AC wrdata file."""
-    if not path.is_file():
-        raise BenchError(f"{path.name}: ngspice wrote no result")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if table.shape[1] != 6 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path.name}: expected rows of 6 finite numbers, found {table.shape}")
-    return [(row[3 * side], complex(row[3 * side + 1], row[3 * side + 2])) for row in table for side in (0, 1)]
 
 
 # TRANSISTOR SPECTRUM
@@ -262,7 +247,9 @@ def model_record(folder, parameters, samples, cycles, name):
 
 def main():
     folder, _, _ = environment()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise BenchError("SIGNOFF_TEMP is unset, so the kT/C noise has no temperature")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     analog = folder / f"{ANALOG_COPY}.spice"
     analog.write_text(probed_copies(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                     (ROOT / "spice" / "fesk_analog.spice").read_text()))

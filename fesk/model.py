@@ -153,11 +153,11 @@ def resistance_fit(levels, resistance):
 
 
 # CAPACITANCE AND NOISE
-def capacitance(current, frequency):
-    """Capacitance from the complex current that 1 V of AC drives through it."""
+def capacitance(reactive_current, frequency):
+    """Capacitance from the imaginary part of the current that 1 V of AC drives through it."""
     if not frequency > 0:
         raise FitError("capacitance: the frequency must be positive")
-    value = abs(complex(current).imag) / (2 * math.pi * frequency)
+    value = abs(reactive_current) / (2 * math.pi * frequency)
     if not value > 0:
         raise FitError("capacitance: no current through the capacitor")
     return value

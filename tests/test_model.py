@@ -125,10 +125,12 @@ def test_resistance_fit_recovers_a_quadratic():
 # CAPACITANCE AND NOISE
 def test_capacitance_from_an_ac_current():
     frequency = 10e6
-    assert capacitance(2j * math.pi * frequency * 1.066e-12, frequency) == pytest.approx(1.066e-12)
-    assert capacitance(-2j * math.pi * frequency * 1e-12 + 1e-9, frequency) == pytest.approx(1e-12)
+    assert capacitance(2 * math.pi * frequency * 1.066e-12, frequency) == pytest.approx(1.066e-12)
+    assert capacitance(-2 * math.pi * frequency * 1e-12, frequency) == pytest.approx(1e-12)
     with pytest.raises(FitError, match="no current"):
-        capacitance(1e-6, frequency)
+        capacitance(0.0, frequency)
+    with pytest.raises(FitError, match="frequency"):
+        capacitance(1e-6, 0.0)
 
 
 def test_sampled_noise_of_two_one_picofarad_capacitors():
@@ -152,17 +154,6 @@ def test_probed_copies_bring_out_a_and_b(tmp_path):
 def test_probed_copies_need_the_nets():
     with pytest.raises(BenchError, match="no net b_n"):
         model.probed_copies(CORE.replace("b_n", "b_m"), ANALOG)
-
-
-def test_read_currents(tmp_path):
-    path = tmp_path / "sampling.txt"
-    path.write_text(" 1e7 1e-9 -6.7e-5 1e7 2e-9 -6.6e-5\n")
-    assert model.read_currents(path) == [(1e7, complex(1e-9, -6.7e-5)), (1e7, complex(2e-9, -6.6e-5))]
-    path.write_text(" 1e7 1e-9 -6.7e-5\n")
-    with pytest.raises(BenchError, match="6 finite numbers"):
-        model.read_currents(path)
-    with pytest.raises(BenchError, match="no result"):
-        model.read_currents(tmp_path / "missing.txt")
 
 
 # MODEL IN ICARUS
@@ -240,3 +231,8 @@ def test_model_sees_no_lag_once_a_step_has_settled(tmp_path):
                    check=True)
     printed = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout
     assert float(re.search(r"held (\S+)", printed)[1]) == pytest.approx(0.9 * 0.2, abs=1e-9)
+
+
+def test_held_controls_can_leave_the_trim_bits_to_the_deck():
+    lines = model.held_controls(code=None).splitlines()
+    assert [line.split()[0] for line in lines] == ["vpark", "vswap", "vcmp_en", "vs2_reset"]
