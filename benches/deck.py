@@ -55,14 +55,21 @@ def analog_macro(inside=""):
     return text.replace(".ends fesk_analog", f"* BENCH ONLY\n{inside}\n.ends fesk_analog")
 
 
-def macro_deck(title, sources, control, inside=""):
-    """A deck around the whole macro with 1 pF on each output."""
+def macro_deck(title, sources, control, inside="", analog=None, probes=()):
+    """A deck around the whole macro with 1 pF on each output.
+
+    inside adds bench-only elements within the macro. analog names a copy of the macro to
+    simulate in its place, with the inner nets in probes brought out as extra ports of the
+    same names.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    cell = "fesk_analog" if analog is None else Path(analog).stem
+    extra = "".join(f" {net}" for net in probes)
     return f"""{title}
 .include {header}
 .include {netlist}
-{analog_macro(inside)}
+{analog_macro(inside) if analog is None else f".include {analog}"}
 
 * SUPPLIES
 vavdd avdd 0 {{vdd}}
@@ -71,8 +78,8 @@ vdvdd dvdd 0 {{dvdd}}
 
 {sources}
 
-xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss
-+ fesk_analog
+xdut inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss{extra}
++ {cell}
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -87,10 +94,11 @@ set num_threads=1
 
 
 def held_controls(park=False, code=32):
-    """Logic inputs that the bench holds: park, swap, cmp_en, s2_reset and the trim bits."""
+    """Logic inputs that the bench holds: park, swap, cmp_en, s2_reset and, unless code is None, the trim bits."""
     levels = {"park": park, "swap": False, "cmp_en": False, "s2_reset": False}
     lines = [f"v{name} {name} 0 {'{dvdd}' if high else 0}" for name, high in levels.items()]
-    lines += [f"v{bit} {bit} 0 {'{dvdd}' if code >> index & 1 else 0}" for index, bit in enumerate(CODE_BITS)]
+    if code is not None:
+        lines += [f"v{bit} {bit} 0 {'{dvdd}' if code >> index & 1 else 0}" for index, bit in enumerate(CODE_BITS)]
     return "\n".join(lines)
 
 
