@@ -495,6 +495,61 @@ Comparator and clock generator
 - **Comparator noise.** The estimate was 0.33 mVrms. 42 fF on each integration node and a
   2 um tail bring it to 0.25 mVrms (a .noise estimate over the measured integration time).
 
+Real-number model
+-----------------
+
+The model bench fits fesk_model from block runs on the extracted core at tt and compares its
+SFDR with a transistor run of the same tone. The first cut of the bench is described here with
+the figures of its own runs (``signoff sim signoff/fesk.toml model --corner tt``).
+
+- **Follower transfer alone 8 dB optimistic.** A DC transfer of the follower at a fixed B,
+  with the sampler taken as a linear divider, put the third harmonic at -76 dBc where the
+  transistors give -67.8 dBc. The sampler has a cubic of its own (B's nonlinear
+  capacitance), and the settling error at the instant grows with the step. The bench now
+  holds 13 DC input levels and reads B and the output at the next stage's instant, and the
+  model has a settling term that grows with the step squared. The model then gave
+  68.22 dBc against the transistors' 67.78 dBc.
+- **S1's resistance read inside the track-start transient.** Read 1.4 ns into track, the
+  drop across S1 under the test current ran from -25 to +49 mV. It is read at 4.6 ns.
+- **KLU on the DC sweeps.** KLU fell back to gmin stepping at almost every point of the
+  follower and trim sweeps (36 s against 15 s). The static deck selects ngspice's sparse
+  solver and steps the follower by 25 mV, with the same fit to four digits in 4 s.
+- **Trim in a transient.** Stepping the code every period left successive periods 0.5 mV
+  apart, so the trim curve comes from a DC sweep in hold.
+- **Decks outside signoff.** Without signoff's ``.spiceinit`` (which sets
+  ``ngbehavior=hsa``), the trim step with B driven was 0.616 mV instead of 0.726 mV. The
+  gap recorded under "Trim step too large in the macro" may come from this and not from B
+  floating. That comparison has not been run again both ways.
+- **Planted fault.** A size slip drawn only in ``layout/fesk_core.tcl`` is refused by the
+  LVS step inside ``signoff extract``, so no extraction is written and nothing is simulated.
+  A slip in MPD (240 um) broke the follower loop and stopped the trim fit, which is a crash
+  and not a catch. The planted fault is therefore a 1 um MREP in the VCMI replica, which
+  drops VCMI by about 0.4 V and gives a model SINAD of 45.87 dB (transistor SFDR
+  47.33 dBc against the model's 45.86 dBc).
+
+Calibration logic
+-----------------
+
+- **Planted logic fault.** An average that drops its rounding failed only the 6 of the 24
+  ``cal_bench`` cases in which code_a + code_b is odd. A keep rule that forgets the swap
+  fails all 24, so that is the planted fault.
+- **Icarus and $isunknown.** ``$isunknown`` of a concatenation gave wrong results inside an
+  ``always`` block in Icarus 13, so the reset test checks each output on its own.
+- **Setup at the slow corner.** With 2 ns allowed for the comparator after clk falls, the
+  first flow run missed setup by 2.80 ns on the path from cmp through the keep rule and the
+  averaging adder to trim. The platform's adder map built that adder from full-adder cells
+  at 0.75 ns each, and ABC chose an or4b_4 that took 1.02 ns. The flow now clears the adder
+  map and keeps four-high OR and NOR cells out. fesk_cal forms the average and the rail test
+  for both outcomes of the last step before the comparator decides, so the decision only
+  selects one. Yosys's ``equiv_induct`` proved the new RTL equal to the old.
+- **Comparator timing.** In calibration runs on the extracted core at ss_cold and ss_hot,
+  the comparator's strobe rose 340 ps after clk fell and its output last crossed half the
+  supply 1.46 ns after the fall (scratch harness around the ``offset`` deck). The SDC allows
+  2 ns, counted from the clk pin, because the strobe comes through the analog clock
+  generator and not through the block's own tree. Counted from the tree's mean arrival, as
+  the other ports are, the same budget missed setup by 0.35 ns. With both changes the
+  ``cal_flow`` bench gives 0.274 ns of setup slack at the slow corner.
+
 Hold common mode
 ----------------
 

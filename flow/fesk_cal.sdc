@@ -15,10 +15,13 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The comparator is strobed on clk's falling edge in a cycle with cmp_en high, and its latch
-# must settle within 1 ns of the strobe. The latch holds its decision until the next strobe.
-set_input_delay {*}$outside -max 6.0 [get_ports cmp]
-set_input_delay {*}$outside -min 0.5 [get_ports cmp]
+# The comparator is strobed as clk falls in a cycle with cmp_en high, and its latch settled at
+# most 1.46 ns after the fall in calibration runs at ss_cold and ss_hot on the extracted core.
+# 2 ns is allowed. The strobe comes from the clk pin through the analog clock generator, not
+# through this block's tree, so this budget counts from the pin. The latch holds its decision
+# until the next strobe.
+set_input_delay -clock clk -max 7.0 [get_ports cmp]
+set_input_delay -clock clk -min 0.5 [get_ports cmp]
 
 # The clock generator gates the strobe with cmp_en in clk's low half, so every output must
 # settle 1 ns before clk falls.

@@ -37,13 +37,20 @@ module fesk_cal #(
     // so the trial bit is kept while outp is still above outn.
     logic       keep;
     logic [5:0] result;
-    logic [6:0] sum;
-    logic       at_rail;
 
     assign keep    = swap ? !cmp : cmp;
     assign result  = keep ? trim : code;
-    assign sum     = {1'b0, code_a} + {1'b0, result} + 7'd1;
-    assign at_rail = (result == 6'd0) || (result == 6'd63);
+
+    // The comparator's latch settles up to about 1.5 ns after clk falls, so the average and the
+    // rail test are formed for both outcomes ahead of it, and the decision only selects one.
+    logic [6:0] sum_kept, sum_dropped;
+    logic [5:0] average;
+    logic       at_rail;
+
+    assign sum_kept    = {1'b0, code_a} + {1'b0, trim} + 7'd1;
+    assign sum_dropped = {1'b0, code_a} + {1'b0, code} + 7'd1;
+    assign average     = keep ? sum_kept[6:1] : sum_dropped[6:1];
+    assign at_rail     = keep ? (trim == 6'd0) || (trim == 6'd63) : (code == 6'd0) || (code == 6'd63);
 
     // SEQUENCE
     always_ff @(posedge clk or posedge pd) begin
@@ -103,7 +110,7 @@ module fesk_cal #(
                                 bit_index <= 3'd5;
                                 s2_reset  <= 1'b1;
                             end else begin
-                                trim  <= sum[6:1];
+                                trim  <= average;
                                 sat   <= sat | at_rail;
                                 park  <= 1'b0;
                                 swap  <= 1'b0;

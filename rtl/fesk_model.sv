@@ -131,16 +131,20 @@ module fesk_model #(
     end
 
     // COMPARATOR
-    // It fires late in a hold with cmp_en high; the swap reverses its inputs, not its own offset.
+    // It is strobed as clk falls with cmp_en high, and its latch settles about 1.5 ns later at the
+    // slow corners. The swap reverses its inputs, not its own offset.
+    localparam realtime DECISION = 1500;
+
     real seen;
 
     always @(negedge clk or posedge pd) begin
         if (pd) begin
             cmp <= 1'b0;
         end else if (cmp_en) begin
-            #4500;
+            #DECISION;
             seen = swap ? -vout : vout;
-            cmp  <= seen + cmp_offset + gaussian(cmp_noise_rms) > 0.0;
+            if (!pd)
+                cmp <= seen + cmp_offset + gaussian(cmp_noise_rms) > 0.0;
         end
     end
 

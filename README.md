@@ -87,8 +87,9 @@ the idle machine, `signoff sim signoff/fesk.toml function --corner tt` took 82 s
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with XSPICE and d_cosim, xschem, Verilator, Magic, netgen, KLayout, the sky130A PDK under
-`$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` judges the benches against the specification. The last line it prints
+with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT`, and Python 3 with numpy and pytest (matplotlib for the datasheet's plots). `signoff` judges the benches against the specification. The last line it prints
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the list in `signoff/pending`.
 
@@ -96,12 +97,17 @@ is on the list in `signoff/pending`.
 make layout     # draw the core in Magic and extract it, fingers joined into nf devices
 make typical    # build, then every bench at the typical corner, printing its figures
 make test       # build, then the tests: pytest and signoff on both configurations
+make flow       # the calibration logic through the stock OpenROAD flow, into build/flow
 make crossed    # outside CI: every bench that a block needs at the 32 crossed corners
+make review     # outside CI: the runs that answer the design review
 ```
 
 `.ci/run` installs what it needs and runs `make test` in a fresh clone. `make test` also prints
 the time that each bench took. `make crossed` writes its table to `doc/crossed_corners.rst`,
-failures included, and fails when a crossing misses a limit.
+failures included, and fails when a crossing misses a limit. `make review` writes
+`doc/review_runs.rst` in the same way. The datasheet (`doc/datasheet.rst`) takes its tables
+from `doc/datasheet_tables.py` and its plots from `doc/plots.py`, both run on the folders of a
+signoff run and of `make review`.
 
 ## Ports
 
@@ -123,10 +129,11 @@ failures included, and fails when a crossing misses a limit.
 | `xschem/` | leaf cells: fesk_bootstrap, fesk_samplecap, fesk_plate_switch, fesk_ssf, fesk_trimdac, fesk_strongarm, fesk_clockgen, fesk_bias |
 | `spice/` | fesk_core, and fesk_analog with the estimated loads of the wires outside the core |
 | `layout/` | the core's layout script, the extraction configuration and the finger merge |
-| `rtl/` | fesk_cal and its d_cosim wrapper |
-| `benches/` | one ngspice deck or command bench for each row |
+| `rtl/` | fesk_cal and its d_cosim wrapper, and the real-number model fesk_model |
+| `flow/` | the calibration logic's OpenROAD flow: configuration, SDC and the bench that times it |
+| `benches/` | one ngspice deck or command bench for each row, and the logic testbenches |
 | `fesk/` | measurement code (spectrum, waveform sampling), installed with `pip install .` |
 | `signoff/` | the sign-off configurations (the whole front end, and the drawn core), the locked limits and the pending list |
-| `sweeps/` | the crossed-corner sweep and its table writer |
+| `sweeps/` | the crossed-corner sweep, the review runs and their table writers |
 | `tests/` | pytest tests, and in `tests/cases/` the patches of the planted faults |
-| `doc/` | design review, design notes and the crossed-corner table |
+| `doc/` | datasheet with its plots, design review, design notes, and the crossed-corner and review tables |
