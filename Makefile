@@ -74,7 +74,8 @@ test: all
 	python3 -m pytest -q
 	signoff run signoff/fesk_core.toml
 	signoff run signoff/fesk.toml
-	python3 benches/run_time.py build/signoff/fesk/spec build/signoff/fesk_core/spec
+	python3 benches/run_time.py build/signoff/fesk/spec build/signoff/fesk_core/spec \
+	    build/signoff/fesk/faults/*/run/spec
 
 typical: all
 	@for bench in $(BENCHES); do signoff sim signoff/fesk.toml $$bench --corner tt || exit 1; done

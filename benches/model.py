@@ -114,7 +114,8 @@ def held_run(folder, analog):
     control = f"""save v(outp) v(outn) v(b_p) v(b_n)
 tran 20p {stop:.6g}
 wrdata held.txt v(outp)-v(outn) v(b_n)-v(b_p) 0.5*(v(b_p)+v(b_n))"""
-    run(folder, "held", macro_deck("Fesk model: held samples of DC levels", sources, control, analog, PROBES))
+    run(folder, "held", macro_deck("Fesk model: held samples of DC levels", sources, control,
+                                   analog=analog, probes=PROBES))
 
     time, waves = read_wrdata(folder / "held.txt", columns=6)
     periods = (FIRST_PERIOD + np.arange(HELD_LEVELS.size)) * PERIOD
@@ -140,7 +141,8 @@ itestn a_n avss {test}
     control = f"""save v(inp) v(inn) v(a_p) v(a_n)
 tran 20p {stop:.6g}
 wrdata drop.txt v(inp)-v(a_p) v(inn)-v(a_n)"""
-    run(folder, "resistance", macro_deck("Fesk model: S1 on-resistance", sources, control, analog, PROBES))
+    run(folder, "resistance", macro_deck("Fesk model: S1 on-resistance", sources, control,
+                                         analog=analog, probes=PROBES))
 
     time, drops = read_wrdata(folder / "drop.txt", columns=4)
     periods = start + PERIOD * np.arange(RON_LEVELS.size)
@@ -192,7 +194,7 @@ wrdata trim.txt v(outp)-v(outn)
 ac lin 3 {AC_FREQUENCY / 2:g} {AC_FREQUENCY * 1.5:g}
 wrdata sampling.txt imag(i(vsensep)) imag(i(vsensen))"""
     run(folder, "static", macro_deck("Fesk model: follower, trim and sampling capacitance in hold",
-                                     sources, control, analog, PROBES))
+                                     sources, control, analog=analog, probes=PROBES))
 
     difference, (follower,) = read_wrdata(folder / "follower.txt")
     codes, (trim,) = read_wrdata(folder / "trim.txt")

@@ -39,6 +39,13 @@ def bench_time(folder):
     return taken, simulated, runs
 
 
+def label(spec, folder):
+    """A bench's name, after its fault's where a planted fault's run made it (faults/NAME/run/spec)."""
+    if spec.parent.name == "run" and spec.parent.parent.parent.name == "faults":
+        return f"{spec.parent.parent.name}/{folder.name}"
+    return folder.name
+
+
 def main():
     if len(sys.argv) < 2:
         print("usage: run_time.py build/signoff/NAME/spec [...]", file=sys.stderr)
@@ -49,12 +56,12 @@ def main():
         if not found:
             print(f"run_time: no bench folders in {spec}", file=sys.stderr)
             return 1
-        benches += found
+        benches += [(label(spec, folder), folder) for folder in found]
 
     print("Each run is one ngspice on one core, so its wall time stands for its CPU time.")
-    print(f"{'bench':<12} {'runs':>5} {'seconds':>9} {'s/us':>9}")
+    print(f"{'bench':<28} {'runs':>5} {'seconds':>9} {'s/us':>9}")
     total = 0.0
-    for folder in benches:
+    for name, folder in benches:
         try:
             taken, simulated, runs = bench_time(folder)
         except ValueError as error:
@@ -62,8 +69,8 @@ def main():
             return 1
         total += taken
         rate = f"{taken / (simulated * 1e6):9.1f}" if simulated else f"{'(no tran)':>9}"
-        print(f"{folder.name:<12} {runs:5d} {taken:9.1f} {rate}")
-    print(f"{'all':<12} {'':5} {total:9.1f}")
+        print(f"{name:<28} {runs:5d} {taken:9.1f} {rate}")
+    print(f"{'all':<28} {'':5} {total:9.1f}")
     return 0
 
 

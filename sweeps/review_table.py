@@ -91,7 +91,8 @@ def table(folder):
         title = TITLES[bench]
         stamp = folder / f"{bench}.run"
         run = f"``make review`` at commit {stamp.read_text().strip()}" if stamp.is_file() else "none recorded"
-        lines += [title, "-" * len(title), "", f"Run: {run}.", "", ".. list-table::", "   :header-rows: 1", "", "   * - corner"]
+        lines += [title, "-" * len(title), "", f"Run: {run}.", ""]
+        lines += [".. list-table::", "   :header-rows: 1", "", "   * - corner"]
         lines += [f"     - {heading}" for _, heading, _ in columns]
         for corner in corners:
             log = folder / bench / "spec" / bench / corner / "command.log"

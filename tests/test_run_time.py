@@ -79,3 +79,11 @@ def test_stop_times():
     assert run_time.seconds("8.6e-07") == pytest.approx(8.6e-7)
     with pytest.raises(ValueError, match="stop time"):
         run_time.seconds("fast")
+
+
+def test_fault_runs_are_named_by_their_fault(tmp_path, capsys, monkeypatch):
+    spec = tmp_path / "fesk" / "faults" / "vcmi_replica" / "run" / "spec"
+    run_folder(spec, "model", "tt", {"run.sp": ".tran 50p 300n\n", "run.log": "x"}, 0.0, 30.0)
+    monkeypatch.setattr(sys, "argv", ["run_time.py", str(spec)])
+    assert run_time.main() == 0
+    assert capsys.readouterr().out.splitlines()[2].split()[0] == "vcmi_replica/model"
