@@ -66,15 +66,20 @@ def spectrum(spec, run, output):
 
 def settling(spec, run, output):
     time, (held,) = read_wrdata(spec / "settling" / "tt" / "settling.txt")
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(time * 1e9, held * 1e3, linewidth=1)
-    for start in (24.95, 79.95):
-        axes.axvline(start + 4.5, color="gray", linestyle="--", linewidth=0.8)
-    axes.set_xlim(15, 135)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("Full-scale steps at tt; dashed: the next stage's sampling instant", fontsize=9)
-    axes.grid(alpha=0.3)
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    # Hold starts at 24.95 and 79.95 ns, and each step is judged against the end of its 50 ns hold.
+    for axes, start, final_at, sign in zip(panels, (24.95, 79.95), (74.85, 129.85), ("+", "-")):
+        final = np.interp(final_at * 1e-9, time, held)
+        axes.plot(time * 1e9 - start, (held - final) * 1e3, linewidth=1)
+        axes.axvline(4.5, color="gray", linestyle="--", linewidth=0.8)
+        axes.axhspan(-1.75, 1.75, color="tab:green", alpha=0.15)
+        axes.set_xlim(0, 10)
+        axes.set_ylim(-10, 10)
+        axes.set_xlabel("time into hold (ns)")
+        axes.set_title(f"{sign}full-scale step", fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("error against the end of hold (mV)")
+    figure.suptitle("Hold settling at tt; band: 0.5 LSB, dashed: the next stage's instant", fontsize=9)
     save(figure, output / "settling.png", run)
 
 

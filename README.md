@@ -33,13 +33,13 @@ step before the next stage samples it.
 ## Results
 
 The switches, sampling capacitors, plate switches and followers are drawn as one layout
-(fesk_core, 260.8 x 253.0 um, 65,971 um2), and every row simulates its extraction
+(fesk_core, 260.8 x 253.0 um, 65,971 um2), and every transistor row simulates its extraction
 (capacitance only, fingers joined into nf devices). The bias, clock generator, trim DAC and
-comparator are still schematics. Every figure below comes from the CI run of commit 3bf7427
-(`.ci/run` in a fresh clone with an empty HOME, 2026-12-20). The worst value over the row's
-corners and mismatch samples is given with the place where it occurred. signoff labels every
-row of `signoff/fesk.toml` "on the schematic", because the blocks outside the core are
-schematics.
+comparator are still schematics. Every figure below comes from `make test` at commit af4f925
+in a fresh clone (2026-12-20). The worst value over the row's corners and mismatch samples is
+given with the place where it occurred. signoff labels every row of `signoff/fesk.toml` "on the
+schematic", because the blocks outside the core are schematics. The datasheet
+(`doc/datasheet.rst`) gives every row at every corner and crossing.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
@@ -59,30 +59,40 @@ schematics.
 | stability (held state) | >= 45 deg | 92.3 deg | ff_hot | extracted core |
 | stability_held_common_mode | >= 45 deg | 92.3 deg | ff_hot | extracted core |
 | stress | <= 1.95 V | 1.940 V | ff_hot | extracted core |
+| model_sfdr (model 68.22 dBc, transistors 67.78 dBc) | <= 3 dB | 0.44 dB | tt | model fitted on the extracted core |
+| model_sinad (Ns = 1024, Np = 487) | >= 50 dB | 66.32 dB | tt | model fitted on the extracted core |
+| cal_bench (24 cases) | 0 failures | 0 | | fesk_cal and the model in Icarus |
+| cal_reset | 0 unknown outputs | 0 | | fesk_cal in Icarus |
+| cal_setup_slack | >= 0 ns | 0.274 ns | slow Liberty corner | routed fesk_cal |
+| cal_hold_slack | >= 0 ns | 0.234 ns | fast Liberty corner | routed fesk_cal |
+| cal_route | 0 violations | 0 | | routed fesk_cal |
 | core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.870, missed | ff_hot | extracted core alone |
 | DRC (KLayout deck and Magic's full rules), LVS | 0 errors, match | 0, match | fesk_core | layout |
-| model_sfdr | <= 3 dB | not built | | |
-| cal_bench, cal_reset | 0 | not built | | |
-| cal_setup_slack, cal_hold_slack, cal_route | >= 0 ns, 0 | not built | | |
 
-Both configurations ended SIGNOFF OPEN: every failing item stands in `signoff/pending` with
-its reason, and both planted faults were caught. core_gain stays below 0.90 after three
-attempts; the design notes (Drawn core) give them and why wiring alone cannot reach it.
-`make crossed` at commit b8ed426, whose circuits are those of that CI run (its benches still
-used ngspice's default solver and 50 ps steps), ran the blocks'
-benches at the 32 crossed corners on the extracted core (`doc/crossed_corners.rst`). SFDR is at
-least 54.68 dBc and SINAD at least 54.03 dB (both at fs_85_1v7_low), and the trimmed offset
-meets 2 mV at every crossing; settling misses at 14 crossings, and one of four fixed-seed
-mismatch samples at fs_85_1v7_low gives 53.80 dBc against 54 dBc (see `signoff/pending`).
+`signoff run signoff/fesk.toml` ended SIGNOFF PASS, with its three planted faults caught:
+bias_divider_gate by pd_current, keep_unswapped (search B forgets the swap) by cal_bench with
+100 failures, and vcmi_replica (a narrow device in the VCMI replica) by model_sinad at 45.87 dB.
+`signoff run signoff/fesk_core.toml` ended SIGNOFF OPEN, because core_gain stays below 0.90
+after three attempts (design notes, Drawn core), with its planted fault b_via caught by LVS.
+Every item that is not met stands in `signoff/pending` with its best figure.
 
-That CI run took 1342 s of wall time on 8 cores, and its benches took 9,510 s in all (offset
-4,615 s over 41 runs, sfdr 2,974 s over 13, wakeup 758 s, stress 461 s, function 358 s). Each
-bench's time is the wall time of its ngspice runs, 8 at a time. On this machine (8-core AMD
-EPYC) the same benches had taken 15,307 s at commit 9737b56, before ngspice solved with KLU and
-the offset and wake-up benches wrote their output every 200 ps instead of every 50 ps; the
-design notes (Drawn core, bench CPU) give the runs that compared the figures both ways. Alone on
-the idle machine, `signoff sim signoff/fesk.toml function --corner tt` took 82 s of CPU for
-0.44 us at 9737b56, before KLU. `make test` prints the time of every bench.
+`make crossed` at commit b8ed426 ran the blocks' benches at the 32 crossed corners
+(`doc/crossed_corners.rst`). The core's GDS is the same at af4f925 (KLayout XOR), and the
+schematics have not changed since. SFDR is at least 54.68 dBc and SINAD at least 54.03 dB (both
+at fs_85_1v7_low), and the trimmed offset meets 2 mV at every crossing. Settling misses at 14
+crossings, and one of four fixed-seed mismatch samples at fs_85_1v7_low gives 53.80 dBc against
+54 dBc. `make review` at commit 4e5995b ran the design review's remaining runs
+(`doc/review_runs.rst`): the trim transfer at every corner, calibration against a forced
++9.7 mV offset (code 46, the best of the 64-code sweep, and the step in park within 0.1 % of
+the step in hold), B's common mode in hold, and SFDR at ss_cold with VCMI moved 30 mV each way
+(68.2 and 66.7 dBc).
+
+`make test` took 1687 s of wall time on 8 cores, and its benches took 10,056 s in all,
+planted faults included (offset 4,785 s over 41 runs, sfdr 2,533 s over 13, wakeup 704 s,
+stress 413 s, cal_flow 403 s, function 351 s, model 266 s and the model's fault 261 s). Each
+bench's time is the wall time of its runs, 8 at a time. Alone on the idle machine,
+`signoff sim signoff/fesk.toml function --corner tt` took 82 s of CPU for 0.44 us at 9737b56,
+before KLU. `make test` prints the time of every bench.
 
 ## Use
 
