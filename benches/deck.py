@@ -55,6 +55,32 @@ def analog_macro(inside=""):
     return text.replace(".ends fesk_analog", f"* BENCH ONLY\n{inside}\n.ends fesk_analog")
 
 
+MACRO_LINE = ".include $ROOT/spice/fesk_analog.spice"
+
+
+def project_deck(name, inside=""):
+    """One of the project's plain decks, run by a command bench on the corner's netlists.
+
+    The deck's own include of the macro is replaced by signoff's header and netlist and the
+    macro, with bench-only elements inside it where given.
+    """
+    path = ROOT / "benches" / name
+    text = path.read_text()
+    if MACRO_LINE not in text:
+        raise BenchError(f"{path} does not include the macro as {MACRO_LINE}")
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return text.replace(MACRO_LINE, f".include {header}\n.include {netlist}\n{analog_macro(inside)}")
+
+
+def deck_record(text):
+    """(Ns, Np) of a deck's '.param fs=... ns=... np=...' line."""
+    found = re.search(r"^\.param\s+fs=\S+\s+ns=(\d+)\s+np=(\d+)\s*$", text, re.M)
+    if not found:
+        raise BenchError("the deck gives no '.param fs=... ns=... np=...' line")
+    return int(found[1]), int(found[2])
+
+
 def macro_deck(title, sources, control, inside="", analog=None, probes=()):
     """A deck around the whole macro with 1 pF on each output.
 

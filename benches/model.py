@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import (HELD_AT, PERIOD, ROOT, BenchError, environment, finish, held_controls, held_samples,
-                  macro_deck, run)
+from deck import (HELD_AT, PERIOD, ROOT, BenchError, deck_record, environment, finish, held_controls,
+                  held_samples, macro_deck, project_deck, run)
 from fesk import analyse, read_record
 from fesk.model import (capacitance, cascade, harmonic_fit, on_resistance, resistance_fit, sampled_noise, settling_fit,
                         trim_fit)
@@ -27,8 +27,7 @@ SEED = 1
 
 SFDR_RECORD = (128, 61)
 SINAD_RECORD = (1024, 487)
-SFDR_FIRST = 100e-9  # start of the first recorded period, as in the sfdr bench
-SFDR_STOP = 1.4e-6
+SFDR_FIRST = 100e-9  # start of the first recorded period, as in the sfdr bench's post script
 
 HELD_LEVELS = np.linspace(-FULL_SCALE / 2, FULL_SCALE / 2, 13)  # differential DC inputs
 FIRST_PERIOD = 3  # periods of zero input before the first level
@@ -208,16 +207,12 @@ wrdata sampling.txt imag(i(vsensep)) imag(i(vsensen))"""
 
 # TRANSISTOR SPECTRUM
 def transistor_sfdr(folder):
-    """The transistors' held samples at the sfdr bench's tone, record and sampling instant."""
+    """The transistors' held samples from the sfdr bench's own deck."""
+    deck = project_deck("sfdr.sp")
+    if deck_record(deck) != SFDR_RECORD:
+        raise BenchError(f"benches/sfdr.sp records Ns, Np = {deck_record(deck)}, not {SFDR_RECORD}")
+    run(folder, "sfdr", deck)
     samples, cycles = SFDR_RECORD
-    tone = cycles / samples / PERIOD
-    amplitude = AMPLITUDE / 2
-    sources = inputs(f"sin({COMMON_MODE} {amplitude:.9g} {tone:.9g})",
-                     f"sin({COMMON_MODE} {-amplitude:.9g} {tone:.9g})") + "\n\n" + normal_operation()
-    control = f"""save v(outp) v(outn)
-tran 50p {SFDR_STOP:g}
-wrdata held.txt v(outp)-v(outn)"""
-    run(folder, "sfdr", macro_deck("Fesk model: transistor held spectrum", sources, control))
     _, held = held_samples(folder, "held.txt", SFDR_FIRST, samples)
     np.savetxt(folder / "transistor_samples.txt", held, fmt="%.12e")
     return analyse(held, samples, cycles, full_scale=FULL_SCALE)
