@@ -5,10 +5,10 @@ set I1_W 380;   set I1_L 0.5;   set I1_NF 95;   set I1_ROWS 2
 set I2_W 180;   set I2_L 2;     set I2_NF 180;  set I2_ROWS 10
 set M2_W 6;     set M2_L 0.5;   set M2_NF 2
 set MSH_W 4;    set MSH_L 0.5;  set MSH_NF 1
-set MD_W 0.42;  set MD_L 3;     set MD_NF 1
-set RSA_W 0.35; set RSA_L 160
-set RSH_W 0.35; set RSH_L 160
-set SHIFT_LEGS 8                ;# folds of RSA and of RSH
+set MD_W 1;     set MD_L 1;     set MD_NF 1
+set RSA_W 0.35; set RSA_LEGS 2
+set RSH_W 0.35; set RSH_LEGS 16
+set SHIFT_LEG 20.41             ;# drawn leg of RSA and RSH
 set RZ_W 2;     set RZ_L 8.6
 set CSH_W 10;   set CSH_L 10
 set CC_W 40;    set CC_L 40
@@ -942,21 +942,27 @@ foreach count [split_rows $I2_NF $I2_ROWS] {
     lappend i2_rows i2_$count
 }
 
-# RSA and RSH are one folded cell placed twice, so the ratio sees one shape.
-if {$RSA_W != $RSH_W || $RSA_L != $RSH_L} {error "RSA and RSH must be drawn alike"}
-if {$SHIFT_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
-# Magic extracts a fold as 0.4875 um shorter than its legs, and adds 0.16 um to the whole,
-# so the legs are drawn longer for the extracted L to be the schematic's.
-set leg_l [expr {round(($RSH_L - 0.16 + 0.4875 * ($SHIFT_LEGS - 1)) / $SHIFT_LEGS * 100.0) / 100.0}]
-set leg_box [kit_cell fesk_ssf_rs res_high_po_0p35 [list w $RSH_W l $leg_l nx $SHIFT_LEGS snake 1 guard 0]]
-lassign $leg_box lx1 ly1 lx2 ly2
-lassign [extent xpc] hx1 hy1 hx2 hy2
-# The folded PCell leaves its heads on local interconnect, so they get mcon and metal1 here.
-foreach x [list [expr {$hx1 + $RSH_W / 2.0}] [expr {$hx2 - $RSH_W / 2.0}]] {
-    rect viali [expr {$x - 0.095}] [expr {$hy1 + 0.09}] [expr {$x + 0.095}] [expr {$hy2 - 0.09}]
-    rect metal1 [expr {$x - 0.125}] [expr {$hy1 + 0.03}] [expr {$x + 0.125}] [expr {$hy2 - 0.03}]
+# RSA and RSH are folds of one leg, so the ratio sees one shape. Magic extracts 2 and 16
+# folds of it as 36.87 and 325 um, and the schematic carries those lengths.
+if {$RSA_W != $RSH_W} {error "RSA and RSH must share one leg"}
+if {$RSA_LEGS % 2 || $RSH_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
+set leg_l $SHIFT_LEG
+
+proc shift_leg_cell {name legs} {
+    global RSH_W leg_l
+    set box [kit_cell $name res_high_po_0p35 [list w $RSH_W l $leg_l nx $legs snake 1 guard 0]]
+    set heads [extent xpc]
+    lassign $heads hx1 hy1 hx2 hy2
+    # The folded PCell leaves its heads on local interconnect, so they get mcon and metal1 here.
+    foreach x [list [expr {$hx1 + $RSH_W / 2.0}] [expr {$hx2 - $RSH_W / 2.0}]] {
+        rect viali [expr {$x - 0.095}] [expr {$hy1 + 0.09}] [expr {$x + 0.095}] [expr {$hy2 - 0.09}]
+        rect metal1 [expr {$x - 0.125}] [expr {$hy1 + 0.03}] [expr {$x + 0.125}] [expr {$hy2 - 0.03}]
+    }
+    save $name
+    return [concat $box $heads]
 }
-save fesk_ssf_rs
+lassign [shift_leg_cell fesk_ssf_rsa $RSA_LEGS] ax1 ay1 ax2 ay2 gx1 gy1 gx2 gy2
+lassign [shift_leg_cell fesk_ssf_rs $RSH_LEGS] lx1 ly1 lx2 ly2 hx1 hy1 hx2 hy2
 
 # end dummies
 # One straight leg as tall as the folded cell, drawn twice to find its l.
@@ -1006,10 +1012,8 @@ set base 1.5                ;# room under the rows for the b entry
 # CSH at the bottom of the left column, the shift legs above it with their heads
 # down, then MSH and MD. Nets leave on metal4, and h climbs a lane on the left.
 lassign $csh_box sx1 sy1 sx2 sy2
-set leg_pitch [expr {$lx2 - $lx1 + 0.48}]
-set dummy_pitch [expr {($lx2 - $lx1 + $dx2 - $dx1) / 2.0 + 0.48}]
 # The legs are wider than CSH, so CSH moves right until the h lane left of them clears x = 0.
-set legs_half [expr {$leg_pitch / 2.0 + $dummy_pitch - $dx1 + 1.25}]
+set legs_half [expr {0.24 + $ax2 - $ax1 + 0.48 + $dx2 - $dx1 + 1.25}]
 set csh_x [expr {max(-$sx1, $legs_half - ([lindex $csh_plate 0] + [lindex $csh_plate 2]) / 2.0)}]
 set csh_y [expr {$base - $sy1}]
 put_cell fesk_ssf_csh $csh_x $csh_y
@@ -1020,23 +1024,25 @@ set csh_top [expr {$csh_y + $sy2}]
 lappend pins [list x metal4 $strip_x [expr {$csh_top - 1.0}]]
 
 # shift legs
-# RSA left of RSH, both in one orientation and centred on the CSH plate, with a
-# dummy leg outside each at the PCell's own leg spacing.
+# RSA left of RSH, both in one orientation with their g heads over the CSH plate's
+# middle, and a dummy leg outside each at the PCell's own leg spacing.
 set legs_y [expr {$csh_top + 2.5 - $ly1}]
-set rsa_x [expr {$plate_mid - $leg_pitch / 2.0}]
-set rsh_x [expr {$plate_mid + $leg_pitch / 2.0}]
-put_cell fesk_ssf_rs $rsa_x $legs_y
+set rsa_x [expr {$plate_mid - 0.24 - $ax2}]
+set rsh_x [expr {$plate_mid + 0.24 - $lx1}]
+put_cell fesk_ssf_rsa $rsa_x $legs_y
 put_cell fesk_ssf_rs $rsh_x $legs_y
 set dummy_y [expr {$legs_y + $ly1 - $dy1}]
-set dummies [list [expr {$rsa_x - $dummy_pitch}] [expr {$rsh_x + $dummy_pitch}]]
+set dummies [list [expr {$rsa_x + $ax1 - 0.48 - $dx2}] [expr {$rsh_x + $lx2 + 0.48 - $dx1}]]
+set group_right [expr {max($group_right, [lindex $dummies 1] + $dx2)}]
 foreach x $dummies {put_cell fesk_ssf_rsd $x $dummy_y}
 
 # heads: h on the left, g joined in the middle, x on the right
 set head_y [expr {$legs_y + ($hy1 + $hy2) / 2.0}]
-set head_h [expr {$rsa_x + $hx1 + $RSH_W / 2.0}]
+set head_h [expr {$rsa_x + $gx1 + $RSH_W / 2.0}]
 set head_x [expr {$rsh_x + $hx2 - $RSH_W / 2.0}]
-rect metal1 [expr {$rsa_x + $hx2 - $RSH_W / 2.0 - 0.125}] [expr {$head_y - 0.3}] \
-    [expr {$rsh_x + $hx1 + $RSH_W / 2.0 + 0.125}] [expr {$head_y + 0.3}]
+set head_g1 [expr {$rsa_x + $gx2 - $RSH_W / 2.0}]
+set head_g2 [expr {$rsh_x + $hx1 + $RSH_W / 2.0}]
+rect metal1 [expr {$head_g1 - 0.125}] [expr {$head_y - 0.3}] [expr {$head_g2 + 0.125}] [expr {$head_y + 0.3}]
 foreach x [list $head_h $plate_mid $head_x] {stack_metals $x $head_y metal1 metal4}
 vwire metal4 $plate_mid [expr {$csh_top - 1.0}] $head_y 0.5
 lappend pins [list g metal4 $plate_mid [expr {$csh_top + 1.0}]]

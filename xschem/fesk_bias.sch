@@ -300,9 +300,10 @@ C {lab_pin.sym} 1200 -430 0 0 {name=p61 sig_type=std_logic lab=rv}
 C {lab_pin.sym} 1200 -370 0 0 {name=p62 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1180 -400 0 1 {name=p63 sig_type=std_logic lab=avss}
 T {with RV2 the track output level moves 0.8 V per volt of avdd, as the window does} 1240 -420 0 0 0.2 0.2 {}
+T {27.5 um centres the held B window at 85 C and 1.7 V, where it is narrowest} 1540 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -400 0 0 {name=RV2
 W=0.35
-L=34
+L=27.5
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -89,14 +89,14 @@ C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
 T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=160
+L=325
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, shift = Vgs(MD) RSH / (RSA + RSH), a ratio} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.9 Vgs(MD)} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 420 330 0 0 {name=p26 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 300 0 0 {name=p27 sig_type=std_logic lab=avss}
 T {low gm2 keeps the loop bandwidth, and the noise of the x sources, down} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MD
-W=0.42
-L=3
+W=1
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,17 +142,17 @@ C {lab_pin.sym} 1020 -30 0 0 {name=p28 sig_type=std_logic lab=h}
 C {lab_pin.sym} 980 0 0 1 {name=p29 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1020 30 0 0 {name=p30 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
-T {long and narrow, so its Vgs follows the NMOS threshold and overdrive of M2} 1060 -20 0 0 0.2 0.2 {}
+T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=160
+L=36.87
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p32 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1200 30 0 0 {name=p33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
-T {upper leg, matched to RSH, about 3 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
+T {upper leg, 2 folds of RSH's leg, about 2 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
 W=2
 L=8.6
