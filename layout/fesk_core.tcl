@@ -8,7 +8,7 @@ set MSH_W 4;    set MSH_L 0.5;  set MSH_NF 1
 set MD_W 1;     set MD_L 1;     set MD_NF 1
 set RSA_W 0.35; set RSA_LEGS 2
 set RSH_W 0.35; set RSH_LEGS 16
-set SHIFT_LEG 20.41             ;# drawn leg of RSA and RSH
+set SHIFT_LEG 61.23             ;# drawn leg of RSA and RSH
 set RZ_W 2;     set RZ_L 8.6
 set CSH_W 10;   set CSH_L 10
 set CC_W 40;    set CC_L 40
@@ -943,7 +943,7 @@ foreach count [split_rows $I2_NF $I2_ROWS] {
 }
 
 # RSA and RSH are folds of one leg, so the ratio sees one shape. Magic extracts 2 and 16
-# folds of it as 36.87 and 325 um, and the schematic carries those lengths.
+# folds of it as 118.43 and 977.47 um, and the schematic carries those lengths.
 if {$RSA_W != $RSH_W} {error "RSA and RSH must share one leg"}
 if {$RSA_LEGS % 2 || $RSH_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
 set leg_l $SHIFT_LEG

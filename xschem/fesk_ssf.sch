@@ -89,18 +89,18 @@ C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
 T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=325
+L=977.47
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, 16 folds of RSA's leg, shift = 0.9 Vgs(MD)} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.9 Vgs(MD). About 1 Mohm, so g follows x with a 40 ns lag in hold, which cancels the held output's slow tail at ff_hot} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
-T {bypass of the shift legs, small so that g takes a new shift within the hold} 640 -20 0 0 0.2 0.2 {}
+T {carries the held step of x onto g at once, the legs settle the rest} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
@@ -145,14 +145,14 @@ C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
 T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=36.87
+L=118.43
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p32 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1200 30 0 0 {name=p33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
-T {upper leg, 2 folds of RSH's leg, about 2 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
+T {upper leg, 2 folds of RSH's leg, under 1 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
 W=2
 L=8.6
