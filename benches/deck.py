@@ -1,5 +1,6 @@
 """Shared parts of the command benches: the run folder, the macro's drive, and ngspice."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -126,6 +127,268 @@ def held_controls(park=False, code=32):
     if code is not None:
         lines += [f"v{bit} {bit} 0 {'{dvdd}' if code >> index & 1 else 0}" for index, bit in enumerate(CODE_BITS)]
     return "\n".join(lines)
+
+
+# HELD-STATE NETLIST
+HELD_CORE = "fesk_core_held"
+DC_PATH_HENRY = 1e6  # open above a few kHz, a short for the operating point
+FOLLOWERS = {"p": "xfp", "n": "xfn"}
+PROBE_GATE = "g_probe"
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def join_continuations(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def subckt_lines(text, name):
+    """One subcircuit of a netlist as joined lines, or None where it is not defined."""
+    lines = join_continuations(text)
+    start = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] in (".subckt", "**.subckt") and words[1] == name:
+            start = index
+        elif start is not None and words and words[0] in (".ends", "**.ends"):
+            return lines[start:index + 1]
+    return None
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist by its lowered name, as joined lines."""
+    found = {}
+    start = None
+    lines = join_continuations(text)
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] in (".subckt", "**.subckt"):
+            start = index
+        elif start is not None and words and words[0] in (".ends", "**.ends"):
+            found[lines[start].split()[1].lower()] = lines[start:index + 1]
+            start = None
+    return found
+
+
+def follower_subckt(netlist_text):
+    """The fesk_ssf subcircuit from the simulated netlist, as joined lines."""
+    lines = subckt_lines(netlist_text, "fesk_ssf")
+    if lines is None:
+        raise BenchError("fesk_ssf is not in the netlist")
+    return lines
+
+
+def simulated_core(netlist_text):
+    """fesk_core as simulated: the drawn cell from the bench's netlist, else the project's SPICE level."""
+    lines = subckt_lines(netlist_text, "fesk_core")
+    if lines is None:
+        lines = subckt_lines((ROOT / "spice" / "fesk_core.spice").read_text(), "fesk_core")
+    if lines is None:
+        raise BenchError("fesk_core is neither in the netlist nor in spice/fesk_core.spice")
+    return lines
+
+
+def open_sink(lines, output, probe_node):
+    """Lines with the gate of the one NMOS whose diffusion is on output moved to probe_node.
+
+    That NMOS is M2, found by connection and not by name, so the same search serves the
+    follower's schematic and a flat extracted core, where fingers and names change.
+    """
+    found = []
+    changed = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and len(words) > 5 and "nfet" in words[5].lower() \
+                and output in (words[1].lower(), words[3].lower()):
+            found.append(words[2].lower())
+            words[2] = probe_node
+            line = " ".join(words)
+        changed.append(line)
+    if len(found) != 1:
+        raise BenchError(f"expected one NMOS with its diffusion on {output}, found {len(found)}")
+    return changed, found[0]
+
+
+def probe_copy(subckt_lines):
+    """A copy of fesk_ssf with the loop opened at M2's gate by a voltage and a current probe."""
+    header = subckt_lines[0].split()
+    ports = header[2:]
+    if "out" not in [port.lower() for port in ports]:
+        raise BenchError("fesk_ssf has no port named out")
+    body, gate = open_sink(subckt_lines[1:-1], "out", PROBE_GATE)
+    return [".subckt fesk_ssf_probe " + " ".join(ports)] + body + [
+        f"vprobe {gate} {PROBE_GATE} dc 0 ac 0",
+        f"iprobe 0 {PROBE_GATE} dc 0 ac 0",
+        ".ends fesk_ssf_probe",
+    ], gate
+
+
+def held_core(core_lines, netlist_text, probe=True, plates=None, inside=()):
+    """fesk_core_held: the core with DC-only paths for the floating B and A nodes, both loops probed where asked.
+
+    plates replaces the DC-only paths of b_p and b_n with the bench's own elements, and inside
+    adds bench-only elements to the core. Returns the subcircuit text and, for each side, the
+    probe sources and nodes as seen from the deck. The schematic core holds two fesk_ssf
+    instances, which get a probed copy of fesk_ssf; a flat extracted core is probed in place.
+    """
+    body = core_lines[1:-1]
+    ports = core_lines[0].split()[2:]
+    if plates is None:
+        plates = [f"lheld_bp b_p vcmi {DC_PATH_HENRY}", f"lheld_bn b_n vcmi {DC_PATH_HENRY}"]
+    extra = list(plates) + [f"lheld_ap a_p inp {DC_PATH_HENRY}", f"lheld_an a_n inn {DC_PATH_HENRY}"]
+    extra += list(inside)
+
+    def is_follower(line):
+        words = line.split()
+        return bool(words) and words[0][0].lower() == "x" and words[-1].lower() == "fesk_ssf"
+
+    followers = [line.split()[0].lower() for line in body if is_follower(line)]
+    probes = {}
+    appended = []
+    if followers:
+        if sorted(followers) != sorted(FOLLOWERS.values()):
+            raise BenchError(f"expected the followers xfp and xfn in fesk_core, found {len(followers)}")
+        if probe:
+            body = [line + "_probe" if is_follower(line) else line for line in body]
+            probe_lines, gate = probe_copy(follower_subckt(netlist_text))
+            appended = probe_lines
+            for side, instance in FOLLOWERS.items():
+                path = f"xdut.xcore.{instance}"
+                probes[side] = {"voltage": f"v.{path}.vprobe", "current": f"i.{path}.iprobe",
+                                "gate": f"{path}.{gate}", "probe": f"{path}.{PROBE_GATE}"}
+    elif probe:
+        for side, output in (("p", "outn"), ("n", "outp")):
+            node = f"{PROBE_GATE}_{side}"
+            body, gate = open_sink(body, output, node)
+            extra += [f"vprobe_{side} {gate} {node} dc 0 ac 0", f"iprobe_{side} 0 {node} dc 0 ac 0"]
+            probes[side] = {"voltage": f"v.xdut.xcore.vprobe_{side}", "current": f"i.xdut.xcore.iprobe_{side}",
+                            "gate": f"xdut.xcore.{gate}", "probe": f"xdut.xcore.{node}"}
+    lines = [f".subckt {HELD_CORE} " + " ".join(ports)] + body + extra + [f".ends {HELD_CORE}"] + appended
+    return "\n".join(lines) + "\n", probes
+
+
+def analog_copy(text, netlist_text):
+    """fesk_analog with the held core in place of fesk_core, less any instance whose cell the bench was not given.
+
+    Such an instance is named in the output. The comparator is the likely one, and its input
+    gates add only some tens of femtofarads to the outputs.
+    """
+    defined = set(re.findall(r"^\s*\**\.subckt\s+(\S+)", netlist_text, re.I | re.M))
+    defined |= set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)) | {"fesk_core"}
+    out = []
+    for line in join_continuations(text):
+        words = line.split()
+        if words and words[0].lower() == ".include" and "fesk_core" in words[-1]:
+            continue
+        if words and words[0][0].lower() == "x" and words[-1].lower() not in {name.lower() for name in defined}:
+            print(f"left out: {words[0]} ({words[-1]} is not among the bench's cells)")
+            continue
+        if words and words[0][0].lower() == "x" and words[-1].lower() == "fesk_core":
+            line = " ".join(words[:-1] + [HELD_CORE])
+        out.append(line)
+    return f".include {HELD_CORE}.spice\n" + "\n".join(out) + "\n"
+
+
+def held_netlist(folder, netlist_text, probe=False, plates=None, inside=()):
+    """Write the held core and the macro copy around it into the run folder.
+
+    Returns the copy's path, which a deck includes after the corner's header and netlist, and
+    the loop probes of held_core.
+    """
+    core, probes = held_core(simulated_core(netlist_text), netlist_text, probe, plates, inside)
+    (folder / f"{HELD_CORE}.spice").write_text(core)
+    analog = folder / "fesk_analog.spice"
+    analog.write_text(analog_copy((ROOT / "spice" / "fesk_analog.spice").read_text(), netlist_text))
+    return analog, probes
+
+
+# DEVICES BY CONNECTION
+@dataclasses.dataclass(frozen=True)
+class Device:
+    path: str  # instance of the kit cell below the deck's top level, as ngspice names it
+    cell: str
+    nets: tuple  # terminals in the nets of the level that was flattened
+
+    @property
+    def kind(self):
+        for kind in ("nfet", "pfet", "cap_mim", "res"):
+            if self.cell.startswith(KIT_PREFIX + kind):
+                return kind
+        return "other"
+
+    def vector(self, parameter):
+        """The ngspice vector of one of the device's parameters, by the kit's inner element."""
+        if self.kind in ("nfet", "pfet"):
+            return f"@m.{self.path}.m{self.cell}[{parameter}]"
+        if self.kind == "cap_mim":
+            return f"@c.{self.path}.c1[{parameter}]"
+        raise BenchError(f"{self.path} ({self.cell}) has no vector named here")
+
+
+def positional(words):
+    """The words of an instance or header ahead of its first parameter."""
+    kept = []
+    for word in words:
+        if "=" in word:
+            break
+        kept.append(word)
+    return kept
+
+
+def kit_devices(lines, cells, path, nets=None, prefix=""):
+    """Every kit device of a subcircuit and of the subcircuits below it.
+
+    lines is the subcircuit's definition and cells the definitions that it may instantiate.
+    nets maps its ports to the nets of the level being flattened; a net inside an instance
+    gets the instance's name ahead of its own, as Magic names it in a flat extraction (xfp_h).
+    """
+    ports = [word.lower() for word in positional(lines[0].split()[2:])]
+    nets = {port: port for port in ports} if nets is None else nets
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        terminals = [word.lower() for word in positional(words[1:])]
+        if len(terminals) < 2:
+            raise BenchError(f"cannot read the instance {line.strip()[:80]!r}")
+        cell, terminals = terminals[-1], terminals[:-1]
+        connected = tuple(nets.get(net, prefix + net) for net in terminals)
+        instance = f"{path}.{words[0].lower()}"
+        if cell.startswith(KIT_PREFIX):
+            devices.append(Device(instance, cell, connected))
+        elif cell in cells:
+            inner_ports = [word.lower() for word in positional(cells[cell][0].split()[2:])]
+            if len(inner_ports) != len(connected):
+                raise BenchError(f"{instance} has {len(connected)} nets for the {len(inner_ports)} ports of {cell}")
+            devices += kit_devices(cells[cell], cells, instance, dict(zip(inner_ports, connected)),
+                                   prefix + words[0].lower() + "_")
+        else:
+            raise BenchError(f"{instance}: {cell} is neither a kit device nor in the netlist")
+    return devices
+
+
+def instance_nets(parent_lines, cell, cells):
+    """The instance of cell in a parent subcircuit: its name and the parent's net on each of its ports."""
+    found = []
+    for line in parent_lines[1:-1]:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and positional(words)[-1].lower() == cell:
+            found.append(words)
+    if len(found) != 1:
+        raise BenchError(f"expected one instance of {cell}, found {len(found)}")
+    if cell not in cells:
+        raise BenchError(f"{cell} is not in the netlist")
+    ports = [word.lower() for word in positional(cells[cell][0].split()[2:])]
+    terminals = [word.lower() for word in positional(found[0][1:])][:-1]
+    if len(ports) != len(terminals):
+        raise BenchError(f"{found[0][0]} has {len(terminals)} nets for the {len(ports)} ports of {cell}")
+    return found[0][0].lower(), dict(zip(ports, terminals))
 
 
 def calibration_logic():

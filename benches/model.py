@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from deck import (HELD_AT, PERIOD, ROOT, BenchError, deck_record, environment, finish, held_controls,
-                  held_samples, macro_deck, project_deck, run)
+                  held_samples, join_continuations, macro_deck, project_deck, run, simulated_core)
 from fesk import analyse, read_record
 from fesk.model import (capacitance, cascade, harmonic_fit, on_resistance, resistance_fit, sampled_noise, settling_fit,
                         trim_fit)
 from fesk.waveform import read_wrdata, sample_at
-from stability import join_continuations, simulated_core
 
 FULL_SCALE = 0.9  # differential, peak to peak
 COMMON_MODE = 0.9

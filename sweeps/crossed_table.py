@@ -8,14 +8,20 @@ import sys
 import tomllib
 from pathlib import Path
 
-COLUMNS = [  # (row, heading)
-    ("function", "SINAD (dB)"),
-    ("sfdr", "SFDR (dBc)"),
-    ("settling", "settling (mV)"),
-    ("offset_trimmed", "trimmed offset (mV)"),
-    ("pd_current", "pd current (uA)"),
-    ("stability", "phase margin (deg)"),
-    ("stress", "stress (V)"),
+COLUMNS = [  # (row, heading, format; None for three significant digits)
+    ("function", "SINAD (dB)", None),
+    ("sfdr", "SFDR (dBc)", None),
+    ("settling", "settling (mV)", None),
+    ("offset_trimmed", "trimmed offset (mV)", None),
+    ("pd_current", "pd current (uA)", None),
+    ("stability", "phase margin (deg)", None),
+    ("stress", "stress (V)", ".4f"),
+    ("ctl_lift", "ctl lift (mV)", ".1f"),
+    ("forward_bias", "forward bias (V)", ".4f"),
+    ("window_margin", "window margin (mV)", ".1f"),
+    ("source_margin", "source margin (mV)", ".1f"),
+    ("dac_margin", "DAC margin (mV)", ".1f"),
+    ("follower_hd3", "HD3 (dBc)", ".1f"),
 ]
 
 
@@ -55,11 +61,14 @@ def read_values(path):
     return values
 
 
-def cell(value, bounds, target):
+def cell(value, bounds, target, digits=None):
     """A figure, marked where it misses the limit (FAIL) or only the target (below target)."""
     if value is None:
-        return "no value"
-    text = f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+        return "missing"
+    if digits:
+        text = f"{value:{digits}}"
+    else:
+        text = f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
     low, high = bounds
     if (low is not None and value < low) or (high is not None and value > high):
         return f"{text} FAIL"
@@ -83,20 +92,25 @@ def table(config, values, run):
         "",
         "   * - crossing",
     ]
-    lines += [f"     - {heading}" for _, heading in COLUMNS]
+    lines += [f"     - {heading}" for _, heading, _ in COLUMNS]
     missing = 0
     for corner in corners(config):
         lines.append(f"   * - {corner}")
-        for row, _ in COLUMNS:
+        for row, _, digits in COLUMNS:
             value = values.get((row, corner))
             missing += value is None
-            lines.append(f"     - {cell(value, bounds[row], targets.get(row))}")
+            lines.append(f"     - {cell(value, bounds[row], targets.get(row), digits)}")
     lines += ["", f"Runs that gave no value: {missing}.", ""]
     samples = sorted((where, value) for (row, where), value in values.items() if row == "sfdr_mismatch")
     if samples:
         low = bounds["sfdr_mismatch"][0]
         lines += ["SFDR with fixed-seed mismatch at the worst crossing (dBc):", ""]
         lines += [f"- {where}: {cell(value, (low, None), None)}" for where, value in samples]
+        lines.append("")
+    noise = sorted((where, value) for (row, where), value in values.items() if row == "noise")
+    if noise:
+        lines += ["Output noise where it runs (uVrms):", ""]
+        lines += [f"- {where}: {cell(value, bounds['noise'], None, '.1f')}" for where, value in noise]
         lines.append("")
     return "\n".join(lines)
 

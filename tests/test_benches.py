@@ -113,7 +113,9 @@ def macro_folder(tmp_path, monkeypatch, module):
     folder.mkdir()
     signoff_environment(monkeypatch, folder)
     (folder / "cells.spice").write_text(BOOTSTRAP + FOLLOWER)
-    monkeypatch.setattr(module, "ROOT", root)
+    monkeypatch.setattr(deck, "ROOT", root)
+    if hasattr(module, "ROOT"):
+        monkeypatch.setattr(module, "ROOT", root)
     return folder
 
 
@@ -386,26 +388,26 @@ def test_rising_edges_ignore_falling_ones():
     assert list(stress.rising_edges(time, wave, 0.5)) == [2.0, 6.0]
 
 
-# STABILITY NETLIST HANDLING
+# HELD-STATE NETLIST
 def test_follower_subckt_is_extracted():
     text = "* cells\n.subckt fesk_ssf_probe a\n.ends\n" + FOLLOWER + ".subckt other a\nr1 a 0 1\n.ends other\n"
-    lines = stability.follower_subckt(text)
+    lines = deck.follower_subckt(text)
     assert lines[0] == ".subckt fesk_ssf b out x vbp vbn avdd avss"
     assert lines[-1] == ".ends fesk_ssf"
     assert len(lines) == 7
     assert lines[5].endswith("as='int((nf+2)/2) * W/nf * 0.29' m=1")
 
     schematic = "**.subckt fesk_ssf b out x\nXM2 out g 0 0 sky130_fd_pr__nfet_01v8\n**.ends\n.end\n"
-    assert stability.follower_subckt(schematic)[-1] == "**.ends"
+    assert deck.follower_subckt(schematic)[-1] == "**.ends"
 
 
 def test_follower_subckt_missing_fails():
-    with pytest.raises(stability.StabilityError, match="fesk_ssf is not in the netlist"):
-        stability.follower_subckt(BOOTSTRAP)
+    with pytest.raises(deck.BenchError, match="fesk_ssf is not in the netlist"):
+        deck.follower_subckt(BOOTSTRAP)
 
 
 def test_probe_opens_the_loop_at_the_sink_gate():
-    lines, gate = stability.probe_copy(stability.follower_subckt(FOLLOWER))
+    lines, gate = deck.probe_copy(deck.follower_subckt(FOLLOWER))
     assert gate == "g"
     assert lines[0] == ".subckt fesk_ssf_probe b out x vbp vbn avdd avss"
     sink = [line for line in lines if line.startswith("XSINK")]
@@ -422,12 +424,12 @@ def test_probe_opens_the_loop_at_the_sink_gate():
     (lambda text: text.replace("b out x vbp", "b y x vbp"), "no port named out"),
 ])
 def test_probe_needs_exactly_one_sink(change, message):
-    with pytest.raises(stability.StabilityError, match=message):
-        stability.probe_copy(stability.follower_subckt(change(FOLLOWER)))
+    with pytest.raises(deck.BenchError, match=message):
+        deck.probe_copy(deck.follower_subckt(change(FOLLOWER)))
 
 
 def test_held_core_probes_both_schematic_followers():
-    text, probes = stability.held_core(CORE.splitlines(), FOLLOWER)
+    text, probes = deck.held_core(CORE.splitlines(), FOLLOWER)
     assert text.startswith(".subckt fesk_core_held inp inn outp outn")
     assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf_probe" in text
     assert "xfn b_n outp x_n vbp vbn avdd avss fesk_ssf_probe" in text
@@ -435,8 +437,8 @@ def test_held_core_probes_both_schematic_followers():
     assert probes["p"] == {"voltage": "v.xdut.xcore.xfp.vprobe", "current": "i.xdut.xcore.xfp.iprobe",
                            "gate": "xdut.xcore.xfp.g", "probe": "xdut.xcore.xfp.g_probe"}
     assert probes["n"]["gate"] == "xdut.xcore.xfn.g"
-    with pytest.raises(stability.StabilityError, match="found 1"):
-        stability.held_core(CORE.replace("xfn b_n", "* xfn b_n").splitlines(), FOLLOWER)
+    with pytest.raises(deck.BenchError, match="found 1"):
+        deck.held_core(CORE.replace("xfn b_n", "* xfn b_n").splitlines(), FOLLOWER)
 
 
 # A flat extraction: fingers joined, devices renumbered, M2's source and drain either way round
@@ -452,7 +454,7 @@ C1 b_p avss 2.6e-14
 
 
 def test_held_core_probes_a_flat_extracted_core():
-    text, probes = stability.held_core(FLAT_CORE.splitlines(), "")
+    text, probes = deck.held_core(FLAT_CORE.splitlines(), "")
     lines = text.splitlines()
     assert "X7 avss g_probe_p outn avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3" in lines
     assert "X8 outp g_probe_n avss avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3" in lines
@@ -462,24 +464,24 @@ def test_held_core_probes_a_flat_extracted_core():
     assert probes["p"] == {"voltage": "v.xdut.xcore.vprobe_p", "current": "i.xdut.xcore.iprobe_p",
                            "gate": "xdut.xcore.xfp_g", "probe": "xdut.xcore.g_probe_p"}
     assert probes["n"]["gate"] == "xdut.xcore.xfn_g"
-    with pytest.raises(stability.StabilityError, match="diffusion on outp, found 2"):
-        stability.held_core(FLAT_CORE.replace("X0 inp xs1p_gate a_p", "X0 outp xs1p_gate a_p").splitlines(), "")
+    with pytest.raises(deck.BenchError, match="diffusion on outp, found 2"):
+        deck.held_core(FLAT_CORE.replace("X0 inp xs1p_gate a_p", "X0 outp xs1p_gate a_p").splitlines(), "")
 
 
 def test_simulated_core_prefers_the_drawn_cell(tmp_path, monkeypatch):
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "fesk_core.spice").write_text(CORE)
-    monkeypatch.setattr(stability, "ROOT", tmp_path)
-    assert stability.simulated_core(FLAT_CORE + FOLLOWER)[1].startswith("X0 inp")
-    assert stability.simulated_core(FOLLOWER)[1].startswith("xs1p inp")
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    assert deck.simulated_core(FLAT_CORE + FOLLOWER)[1].startswith("X0 inp")
+    assert deck.simulated_core(FOLLOWER)[1].startswith("xs1p inp")
     (tmp_path / "spice" / "fesk_core.spice").write_text(FOLLOWER)
-    with pytest.raises(stability.StabilityError, match="fesk_core is neither"):
-        stability.simulated_core(FOLLOWER)
+    with pytest.raises(deck.BenchError, match="fesk_core is neither"):
+        deck.simulated_core(FOLLOWER)
 
 
 def test_analog_copy_uses_the_held_core():
     analog = ".include fesk_core.spice\n.subckt fesk_analog a\nxcore a fesk_core\nxbias a fesk_bias\n.ends\n"
-    text = stability.analog_copy(analog, FOLLOWER)
+    text = deck.analog_copy(analog, FOLLOWER)
     assert text.splitlines()[0] == ".include fesk_core_held.spice"
     assert "xcore a fesk_core_held" in text
     assert ".include fesk_core.spice" not in text and "xbias" not in text
@@ -788,13 +790,21 @@ def test_wakeup_faults_fail(tmp_path, monkeypatch, options, message):
 
 
 # NOISE
+GAIN_LINES = {"follower_gain": 0.95, "mim_p": 0.95e-12, "mim_n": 0.95e-12, "wiring_p": 0.05e-12, "wiring_n": 0.05e-12,
+              "plates_re": 3.0, "plates_im": -2 / (1.1e-12 * 2 * math.pi * 1e6)}
+
+
+def gain_log(**changes):
+    values = dict(GAIN_LINES, **changes)
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items() if value is not None)
 
 
 def fake_noise_run(log):
     def run(folder, name, deck_text):
         assert "noise v(outp,outn) vsp" in deck_text
+        assert "let mim_p = @c.xdut.xcore.xcs.xcp0.c1[capacitance]" in deck_text
         held = (folder / "fesk_core_held.spice").read_text()
-        assert "lheld_bp b_p vcmi" in held
+        assert "lheld_bp b_p vcmi" in held and "iheld_gain_p avss b_p dc 0 ac 1" in held
         assert "xfp b_p outn x_p vbp vbn avdd avss fesk_ssf\n" in held
         return log
     return run
@@ -803,7 +813,7 @@ def fake_noise_run(log):
 def noise_folder(tmp_path, monkeypatch):
     folder = macro_folder(tmp_path, monkeypatch, noise)
     follower = FOLLOWER.replace(".ends fesk_ssf", "XRSH x g avss sky130_fd_pr__res_high_po w=0.35 l=160\n.ends fesk_ssf")
-    (folder / "cells.spice").write_text(BOOTSTRAP + follower)
+    (folder / "cells.spice").write_text(BOOTSTRAP + SAMPLECAP + PLATE_SWITCH + follower)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return folder
 
@@ -818,25 +828,76 @@ def test_noise_finds_the_follower_resistors_in_a_flat_core():
         noise.follower_resistors(FLAT_CORE.splitlines(), "")
 
 
+def test_noise_finds_the_sampling_capacitors():
+    schematic = noise.sampling_capacitors(CORE.splitlines(), SAMPLECAP + PLATE_SWITCH + BOOTSTRAP + FOLLOWER)
+    assert schematic["p"] == {"mim": ["@c.xdut.xcore.xcs.xcp0.c1[capacitance]"], "wiring": []}
+    assert schematic["n"]["mim"] == ["@c.xdut.xcore.xcs.xcn0.c1[capacitance]"]
+
+    flat = FLAT_CORE.replace("C1 b_p", "X20 b_p a_p sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\n"
+                                       "X21 a_p b_p sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\n"
+                                       "X22 b_n a_n sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\n"
+                                       "Cw17 a_p b_p 6.38e-14\nCw4 a_n b_p 2.07e-15\nC1 b_p")
+    found = noise.sampling_capacitors(flat.splitlines(), "")
+    assert found["p"] == {"mim": ["@c.xdut.xcore.x20.c1[capacitance]", "@c.xdut.xcore.x21.c1[capacitance]"],
+                          "wiring": ["@c.xdut.xcore.cw17[capacitance]"]}
+    assert found["n"] == {"mim": ["@c.xdut.xcore.x22.c1[capacitance]"], "wiring": []}
+    with pytest.raises(deck.BenchError, match="no MIM capacitor between a_n and b_n"):
+        noise.sampling_capacitors(flat.replace("X22 b_n a_n", "X22 b_n avss").splitlines(), "")
+
+
+def test_sampled_noise_through_the_held_gain():
+    values = {"plates_re": 0.0, "plates_im": -2 / (1.2e-12 * 2 * math.pi * 1e6), "follower_gain": 0.96,
+              "cs_p": 1.0e-12, "cs_n": 1.0e-12}
+    result = noise.sampled_noise(values, 300.0)
+    assert result["alpha"] == pytest.approx(1.0 / 1.2, rel=1e-9)
+    assert result["held_gain"] == pytest.approx(0.96 / 1.2, rel=1e-9)
+    assert result["b_capacitance"] == pytest.approx(1.2e-12, rel=1e-9)
+    assert result["output"] == pytest.approx(0.96 * math.sqrt(2 * 1.380649e-23 * 300.0 / 1.2e-12), rel=1e-9)
+
+    larger = noise.sampled_noise(dict(values, plates_im=values["plates_im"] / 2), 300.0)
+    assert larger["b_capacitance"] == pytest.approx(2.4e-12, rel=1e-9)
+    assert larger["output"] == pytest.approx(result["output"] / math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"plates_im": 2e5}, "not a capacitance"),
+    ({"plates_re": 1e5}, "not a capacitance"),
+    ({"cs_n": 0.0}, "not all positive"),
+    ({"cs_p": 1.5e-12, "cs_n": 1.5e-12}, "no capacitive divider"),
+])
+def test_sampled_noise_refuses_a_node_that_is_not_a_divider(changes, message):
+    values = dict({"plates_re": 0.0, "plates_im": -2 / (1.2e-12 * 2 * math.pi * 1e6), "follower_gain": 0.96,
+                   "cs_p": 1.0e-12, "cs_n": 1.0e-12}, **changes)
+    with pytest.raises(deck.BenchError, match=message):
+        noise.sampled_noise(values, 300.0)
+
+
 def test_noise_adds_the_sampled_ktc(tmp_path, monkeypatch, capsys):
     noise_folder(tmp_path, monkeypatch)
     log = ("onoise_total = 2.000000e-04\n"
            "onoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1.200000e-05\n"
-           "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 1.600000e-05\n")
+           "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 1.600000e-05\n") + gain_log()
     monkeypatch.setattr(noise, "run", fake_noise_run(log))
     assert noise.main() == 0
     output = capsys.readouterr().out
-    sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 1e-12)
+    sampled = 0.95 * math.sqrt(2 * 1.380649e-23 * 300.15 / 1.1e-12)
+    assert f"ktc_uvrms = {sampled * 1e6:.2f}" in output
     assert f"out_uvrms = {math.hypot(2e-4, sampled) * 1e6:.2f}" in output
+    assert f"held_gain = {0.95 / 1.1:.4f}" in output
+    assert "cs_p_pf = 1.0000" in output and "cs_n_pf = 1.0000" in output
     assert "follower poly resistors 20.0 uVrms" in output
     assert "estimate" in output
 
 
 @pytest.mark.parametrize("log, message", [
-    ("onoise_total = 2e-4\n", "0 values of onoise_total_r"),
+    ("onoise_total = 2e-4\n" + gain_log(), "0 values of onoise_total_r"),
     ("onoise_total = 2e-4\nonoise_total_r.xdut.xcore.xfp.xrsh.rbody = 0\n"
-     "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 0\n", "show no noise"),
-    ("onoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1e-5\n", "0 values of onoise_total\\b"),
+     "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 0\n" + gain_log(), "show no noise"),
+    ("onoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1e-5\n" + gain_log(), "0 values of onoise_total\\b"),
+    ("onoise_total = 2e-4\nonoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1e-5\n"
+     "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 1e-5\n" + gain_log(mim_n=None), "0 values of mim_n"),
+    ("onoise_total = 2e-4\nonoise_total_r.xdut.xcore.xfp.xrsh.rbody = 1e-5\n"
+     "onoise_total_r.xdut.xcore.xfn.xrsh.rbody = 1e-5\n" + gain_log(plates_im=-1e3, plates_re=5e2), "not a capacitance"),
 ])
 def test_noise_without_its_figures_fails(tmp_path, monkeypatch, log, message):
     noise_folder(tmp_path, monkeypatch)

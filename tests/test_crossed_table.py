@@ -34,8 +34,33 @@ def test_marks_misses_and_targets(tmp_path):
     assert "- 55.3 (below target)" in high
     assert "- 57.0\n" in slow and "- 1.9 FAIL" in slow
     assert "a test run" in text
-    assert f"Runs that gave no value: {32 * 7 - 5}." in text
+    assert f"Runs that gave no value: {32 * len(crossed_table.COLUMNS) - 5}." in text
     assert "- fs_85_1v7_high sample 2: 53.1 FAIL" in text
+
+
+def test_new_columns_keep_their_digits_and_show_what_is_missing(tmp_path):
+    values = crossed_table.read_values(write_values(tmp_path / "values.csv", [
+        "stress,fs_m20_1v9_high,1.9495,V,schematic",
+        "stress,ff_85_1v9_high,1.9512,V,schematic",
+        "forward_bias,ss_m20_1v7_low,0.2004,V,schematic",
+        "ctl_lift,ss_m20_1v7_low,0.0,mV,schematic",
+        "window_margin,ss_m20_1v7_low,-615.5,mV,schematic",
+        "source_margin,ss_m20_1v7_low,120.04,mV,schematic",
+        "dac_margin,ss_m20_1v7_low,42.0,mV,schematic",
+        "follower_hd3,ss_m20_1v7_low,-61.84,dBc,schematic",
+        "noise,ff_85_1v9_low,231.46,uVrms,schematic",
+    ]))
+    text = crossed_table.table(CONFIG, values, "a test run")
+    rows = text.split("   * - ")
+    headings = rows[1].split("\n     - ")[1:]
+    assert headings[-6:] == ["ctl lift (mV)", "forward bias (V)", "window margin (mV)", "source margin (mV)",
+                             "DAC margin (mV)", "HD3 (dBc)\n"]
+    stress = next(row for row in rows if row.startswith("fs_m20_1v9_high\n"))
+    assert "- 1.9495\n" in stress
+    assert "- 1.9512 FAIL" in next(row for row in rows if row.startswith("ff_85_1v9_high\n"))
+    cold = next(row for row in rows if row.startswith("ss_m20_1v7_low\n")).split("\n     - ")[1:]
+    assert cold[-7:] == ["missing", "0.0", "0.2004 FAIL", "-615.5 FAIL", "120.0", "42.0 FAIL", "-61.8 FAIL\n"]
+    assert "- ff_85_1v9_low: 231.5" in text
 
 
 @pytest.mark.parametrize("line, message", [
