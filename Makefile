@@ -67,7 +67,7 @@ flow:
 	python3 flow/cal_flow.py
 
 # TESTS
-BENCHES := function sfdr settling offset wakeup power pdcurrent noise stability stress model
+BENCHES := function sfdr settling offset wakeup power pdcurrent noise stability window stress model
 
 .PHONY: test typical
 test: all

@@ -550,6 +550,71 @@ Calibration logic
   the other ports are, the same budget missed setup by 0.35 ns. With both changes the
   ``cal_flow`` bench gives 0.274 ns of setup slack at the slow corner.
 
+Follower window in hold
+-----------------------
+
+The ``window`` bench sweeps B_p and B_n together over -0.25 V to AVDD in the held state at
+trim codes 0, 32 and 63, and reads Vds - Vdsat of I1, M1, I2, MSH and M2 on each side and of
+the trim DAC's conducting units and cascodes. The range that the held signal needs comes from
+a short transient of the macro with the input at +full scale and then at -full scale, read late
+in each hold, widened by the 30 mV VCMI budget on each side. Its first runs, on the follower
+as drawn at commit 561cde1 (``window`` at tt and ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+   * - held B (V)
+     - 0.3745 to 0.7885
+     - 0.2614 to 0.6786
+   * - needed B (V)
+     - 0.3445 to 0.8185
+     - 0.2314 to 0.7086
+   * - window margin (mV)
+     - -615.5
+     - -703.6
+   * - source margin (mV)
+     - -43.0
+     - -148.9
+   * - trim DAC margin (mV)
+     - -57.5
+     - -72.7
+   * - follower HD3 (dBc)
+     - -67.9
+     - -40.8
+   * - HD2 of outp - outn (dBc)
+     - -200 (floor)
+     - -194.3
+   * - VCMI minus the window's centre (mV)
+     - -78.2
+     - -321.9
+
+- **MSH out of saturation in hold.** MSH is the least source at both corners, and on side p
+  at code 0 it never reaches 50 mV of Vds - Vdsat anywhere in the sweep, so that window is
+  empty. At ss_hot every window is empty, at tt only code 0 on side p. The cause is the one
+  found in track (Fesk plan review, Review of the drawn core, H1): MSH's drain sits at
+  X + Vgs(MD), close to avdd. Where the window opens at tt (code 32), it runs from 0.569 V,
+  where MSH reaches 50 mV, to 0.899 V, where I1 loses it, so MSH and not M1 sets its bottom.
+  The fix is the shift source's headroom (Fesk architecture, The modified super source
+  follower): a lower Vgs(MD), or a shift generator that hangs below H.
+- **Follower HD3 at ss_hot.** Code 32 gives -56.5 dBc on both sides, and code 0 on side p
+  gives -40.8 dBc, where M1 falls below its Vdsat at the lowest held B (-56 mV at 0.25 V).
+  This is the static window that limits SFDR at the hot corners, and it comes from the same
+  shift source.
+- **Trim DAC units in triode when steered.** Over the needed range at tt, every steered unit
+  sits 26 to 57 mV below its Vdsat at code 63 and the cascode MCP keeps -26 to 24 mV, because
+  all 63 units pass through their switches and MCP. At code 32 the 32-unit bit and the fixed
+  cell of X_n sit 1 to 3 mV below their Vdsat, and both cascodes keep 41 to 93 mV. The fix is
+  the DAC's own sizing (Fesk plan review, Review of the plan for the drawn macro, K3), not a
+  higher X.
+
+The rows ``window_margin`` (at least 50 mV) and ``source_margin`` (at least 100 mV) judge the
+bench at every locked corner, and the DAC margin and HD3 are targets of the crossed sweep. VCMI's error is
+taken against the window at code 32. Where that window is empty, its centre is the point of
+the sweep with the largest margin, so the ss_hot figure says more about MSH than about VCMI.
+
 Hold common mode
 ----------------
 
@@ -564,6 +629,59 @@ Hold common mode
 Benches
 -------
 
+- **Held-state netlist in one place.** The stability bench built the held core (DC-only paths
+  for A and B, both loops probed) and the noise bench imported its functions. The held core,
+  the subcircuit reading and the macro copy now live in ``benches/deck.py``, where the window
+  bench uses them too. ``stability`` at tt printed the same 16 margins and the same
+  99.94 degrees, and ``noise`` at tt the same held-state and poly resistor totals, before and
+  after the move (commit 561cde1 against 483c243), and the held core written by the stability
+  bench is the same file.
+- **Sampled noise from a fixed 1 pF.** The noise bench added the kT/C of a fixed 1 pF on each
+  side, straight to the output. It now adds the noise charge kT C_B that each B keeps when S2
+  opens, referred to the input through Cs and to the output through the held gain, which
+  comes to the follower's gain times sqrt(kT / C_B) on each side. Cs is the capacitance
+  between A and B of each side in the simulated netlist: the MIM devices, as the simulator
+  reports them at the corner, and any extracted wiring between the same two nets. The bench's
+  own AC run in hold gives C_B (a test current into B_p and out of B_n at 1 MHz) and the
+  follower's gain, and alpha is Cs / C_B. At tt (``noise``, commit 561cde1 against 483c243):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - now
+     * - Cs a side
+       - 1 pF (fixed)
+       - 1.0637 and 1.0641 pF (0.9999 pF of MIM)
+     * - C_B a side
+       - not used
+       - 1.1649 pF
+     * - held gain
+       - 1 (not applied)
+       - 0.8827 (alpha 0.9133, follower 0.9665)
+     * - sampled noise at the output
+       - 91.0 uVrms
+       - 81.5 uVrms
+     * - held-state .noise
+       - 188.4 uVrms
+       - 188.4 uVrms
+     * - ``noise.out_uvrms``
+       - 209.25 uVrms
+       - 205.29 uVrms
+
+  The held gain is close to that of the ``core_gain`` row at tt (0.878). The held gain times
+  the kT/C of Cs alone would give 77.9 uVrms. The parasitic on B holds part of the sampled
+  charge without passing on the signal, which adds the remaining 4.6 %.
+- **DC sweeps in the HSPICE compatibility mode.** signoff's ``.spiceinit`` sets
+  ``ngbehavior=hsa``, and in that mode ngspice runs a full operating point at every point of a
+  DC sweep. A sweep of the whole macro took about 34 Newton iterations a point, and the window
+  bench's three sweeps of 411 points took 57 s of analysis time (tt). The bench therefore ramps
+  B in a transient at 5 mV per 0.5 us, where each time step starts from the last. The ramp took
+  about 1 s a code and matched the DC sweep within 0.11 mV in every saved voltage between 0.2
+  and 1.0 V (scratch copy of the ``window`` run folder at tt). Without the compatibility mode
+  the DC sweep needed 2.7 iterations a point, but the DAC units' currents then differ by 19 %,
+  so the bench keeps the configuration's mode.
 - **Silent skips in result files.** The stability bench skipped result lines that did not
   hold eight values, so a cut-off file could still give a margin, and the stress bench let
   a garbled waveform file fail without naming it. Both now fail with the file and line.
