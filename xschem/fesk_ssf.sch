@@ -89,14 +89,14 @@ C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
 T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=977.47
+L=1005.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, 16 folds of RSA's leg, shift = 0.9 Vgs(MD). About 1 Mohm, so g follows x with a 40 ns lag in hold, which cancels the held output's slow tail at ff_hot} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.57 Vgs(MD). The legs total about 2 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
@@ -106,9 +106,9 @@ C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
 T {3.2 pF, dominant pole at x} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
-W=6
+W=12
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,7 +123,7 @@ C {lab_pin.sym} 420 270 0 0 {name=p24 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 300 0 1 {name=p25 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 330 0 0 {name=p26 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 300 0 0 {name=p27 sig_type=std_logic lab=avss}
-T {low gm2 keeps the loop bandwidth, and the noise of the x sources, down} 460 280 0 0 0.2 0.2 {}
+T {12 um, so x moves only 0.1 V as the trim code moves M2's current from 480 to 250 uA} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MD
 W=1
 L=1
@@ -145,14 +145,14 @@ C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
 T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=118.43
+L=753.27
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p32 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1200 30 0 0 {name=p33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
-T {upper leg, 2 folds of RSH's leg, under 1 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
+T {upper leg, 12 folds of RSH's leg, under 0.5 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
 W=2
 L=8.6
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1200 270 0 0 {name=p38 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1200 330 0 0 {name=p39 sig_type=std_logic lab=damp}
 C {lab_pin.sym} 1180 300 0 1 {name=p40 sig_type=std_logic lab=avss}
 T {3.2 kohm, lowers the x impedance above 60 MHz so the held step does not ring} 1240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=p41 sig_type=std_logic lab=damp}
 C {lab_pin.sym} 1400 330 0 0 {name=p42 sig_type=std_logic lab=avss}
-T {0.8 pF, blocks DC through RD} 1440 280 0 0 0.2 0.2 {}
+T {0.29 pF, blocks DC through RD. With the larger M2, 0.8 pF left a slow tail at ss_hot} 1440 280 0 0 0.2 0.2 {}
