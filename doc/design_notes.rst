@@ -615,6 +615,85 @@ bench at every locked corner, and the DAC margin and HD3 are targets of the cros
 taken against the window at code 32. Where that window is empty, its centre is the point of
 the sweep with the largest margin, so the ss_hot figure says more about MSH than about VCMI.
 
+Shift source headroom
+---------------------
+
+MSH fed the diode MD (0.42/3 um, strong inversion) from avdd, so its drain sat at
+X + Vgs(MD), about 1.6 V. In track at code 32 (operating point of the extracted core with the
+schematic leaves) MSH kept 72 mV of Vsd against a Vdsat of 200 mV at ss_hot and delivered
+4.91 uA of its 10 uA, with X at 0.621 V. At fs_85_1v7_low it kept 90 mV against 199 mV,
+5.93 uA, and X sat at 0.603 V. The shift fell with MSH's current and X climbed into the bottom
+of M1's window.
+
+The fix lowers H and keeps the ratio. MD is now 1/1 um, near threshold, and the legs divide
+its Vgs by 0.57 (RSA 12 folds and RSH 16 folds of one 63 um leg, 0.75 and 1.0 Mohm). M2 is
+12/0.5 um and CD is 12 x 12 um. At commit 6d53f4f, MSH keeps 473 mV of Vsd against 201 mV at
+ss_hot with 9.35 uA, and X sits at 0.383 V. At fs_85_1v7_low the figures are 473 mV against
+200 mV, 9.48 uA and 0.380 V. VCMI came down 35 mV (RV2 from 34 to 27.5 um), because the
+held window is narrowest at 85 C and 1.7 V and its top, set by I1, had the least room there.
+
+Three attempts failed on the way, each run with ``signoff sim`` on the extracted core:
+
+- **A 0.9 ratio with the old legs' resistance** (commit c473498). MSH kept its headroom, but
+  ``settling`` at ff_hot went from 0.90 to 4.06 mV. The held output fell by 2 to 4 mV over
+  the 50 ns hold. Scratch copies of that run folder, rerun with signoff's start-up file,
+  traced the cause. With an ideal battery in place of the shift the tail stays (4.12 mV at
+  ff_hot, 1.75 mV at tt, 0.3 mV at the cold corners), and it hardly moves with temperature
+  (3.37 mV at -20 C on ff models), so it is not leakage. It does not come from the trim DAC
+  (4.12 mV with the DAC's currents ideal) or from I2 (4.18 mV ideal). It grows with the
+  loop's speed and shrinks with a larger CC. Our reading is that the old shift hid it,
+  because MSH in triode let H, and with it the shift, sag as X rose.
+- **Legs three times longer** (commit f46e92a). A slower shift offsets the tail, so ff_hot
+  came to 1.08 mV, but the cold corners rose to 2.52 mV (ss_cold) and 2.54 mV (fs_cold).
+  RZ, CC, CD and CSH each traded ss_cold and fs_cold against ff_hot in the same direction.
+- **M2 at 6 um with the 0.9 ratio and the longer legs** (commit f46e92a). The ``window`` bench found I2 at 40 mV of
+  Vds - Vdsat at ss_hot, on side p at code 63 (source margin 39.9 mV against 100 mV). The
+  trim code moves M2's current from about 480 to 250 uA, which moved X by 0.2 V across the
+  codes (0.46 V at code 0, 0.26 V at code 63). M1 at code 0 and I2 at code 63 then needed
+  more room than the window had. M2 at 12 um halves that spread, and the lower ratio puts X
+  back between the two limits.
+
+With M2 at 12 um, a larger CD or CC helped ff_hot and hurt ss_hot. We chose the legs' total
+resistance (about 1.8 Mohm, six times the old ratio's legs) and CD from scratch runs at the
+five corners, then drew them. Figures at commit 6d53f4f (``signoff sim``, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``settling`` (mV)
+     - ``window`` margin (mV)
+     - source margin (mV)
+     - follower HD3 (dBc)
+   * - tt
+     - 0.35
+     - 123.0
+     - 125.8
+     - -73.2
+   * - ss_cold
+     - 0.78
+     - 140.8
+     - 147.5
+     - -69.0
+   * - fs_cold
+     - 1.24
+     - 139.7
+     - 156.9
+     - -67.0
+   * - ss_hot
+     - 1.24
+     - 57.5
+     - 113.7
+     - -59.0
+   * - ff_hot
+     - 0.93
+     - 104.4
+     - 107.2
+     - -75.6
+
+``stability`` gives 90.1 degrees at ss_cold and 101.1 at ff_hot, and ``noise`` at tt gives
+216.7 uVrms, up from 205.3 uVrms, because the larger M2 widens the loop's noise band.
+
 Hold common mode
 ----------------
 
