@@ -12,7 +12,6 @@ C {ipin.sym} -600 -240 0 0 {name=p1005 lab=t2}
 C {ipin.sym} -600 -200 0 0 {name=p1006 lab=t3}
 C {ipin.sym} -600 -160 0 0 {name=p1007 lab=t4}
 C {ipin.sym} -600 -120 0 0 {name=p1008 lab=t5}
-C {ipin.sym} -600 -80 0 0 {name=p1009 lab=vbn}
 C {ipin.sym} -600 -40 0 0 {name=p1010 lab=vbnc}
 C {iopin.sym} -600 0 0 0 {name=p1011 lab=avdd}
 C {iopin.sym} -600 40 0 0 {name=p1012 lab=avss}
@@ -102,7 +101,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -230 0 0 {name=p17 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 20 -230 0 0 {name=p17 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} -20 -200 0 1 {name=p18 sig_type=std_logic lab=on0}
 C {lab_pin.sym} 20 -170 0 0 {name=p19 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 20 -200 0 0 {name=p20 sig_type=std_logic lab=avss}
@@ -125,7 +124,7 @@ C {lab_pin.sym} 130 -200 0 1 {name=p22 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 170 -170 0 0 {name=p23 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 170 -200 0 0 {name=p24 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MU0
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=1
@@ -139,10 +138,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 70 0 0 {name=p25 sig_type=std_logic lab=n0}
-C {lab_pin.sym} -20 100 0 1 {name=p26 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 100 0 1 {name=p26 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 130 0 0 {name=p27 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 100 0 0 {name=p28 sig_type=std_logic lab=avss}
-T {1 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 60 80 0 0 0.2 0.2 {}
+T {1 unit, 4.74/2 at a third of vbn's current density for a low Vdsat, the same device as the vbnc diode, under 5 um to miss the bad L = 2 model bin} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MIP1a
 W=1
 L=0.15
@@ -229,7 +228,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -230 0 0 {name=p45 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 420 -230 0 0 {name=p45 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 380 -200 0 1 {name=p46 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 420 -170 0 0 {name=p47 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 -200 0 0 {name=p48 sig_type=std_logic lab=avss}
@@ -252,7 +251,7 @@ C {lab_pin.sym} 530 -200 0 1 {name=p50 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 570 -170 0 0 {name=p51 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 570 -200 0 0 {name=p52 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=2
@@ -266,10 +265,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 70 0 0 {name=p53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 380 100 0 1 {name=p54 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 100 0 1 {name=p54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 130 0 0 {name=p55 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 100 0 0 {name=p56 sig_type=std_logic lab=avss}
-T {2 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 460 80 0 0 0.2 0.2 {}
+T {2 units} 460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -900 0 0 {name=MIP2a
 W=1
 L=0.15
@@ -343,7 +342,7 @@ C {lab_pin.sym} 780 -450 0 1 {name=p70 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 820 -420 0 0 {name=p71 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 820 -450 0 0 {name=p72 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MSW2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -356,12 +355,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -230 0 0 {name=p73 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 820 -230 0 0 {name=p73 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 780 -200 0 1 {name=p74 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 820 -170 0 0 {name=p75 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 820 -200 0 0 {name=p76 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 950 -200 0 0 {name=MDU2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -379,7 +378,7 @@ C {lab_pin.sym} 930 -200 0 1 {name=p78 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 970 -170 0 0 {name=p79 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 970 -200 0 0 {name=p80 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MU2
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=4
@@ -393,10 +392,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 70 0 0 {name=p81 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 780 100 0 1 {name=p82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 780 100 0 1 {name=p82 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 820 130 0 0 {name=p83 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 820 100 0 0 {name=p84 sig_type=std_logic lab=avss}
-T {4 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 860 80 0 0 0.2 0.2 {}
+T {4 units} 860 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MIP3a
 W=1
 L=0.15
@@ -470,7 +469,7 @@ C {lab_pin.sym} 1180 -450 0 1 {name=p98 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1220 -420 0 0 {name=p99 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1220 -450 0 0 {name=p100 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSW3
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -483,12 +482,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -230 0 0 {name=p101 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 1220 -230 0 0 {name=p101 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1180 -200 0 1 {name=p102 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1220 -170 0 0 {name=p103 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1220 -200 0 0 {name=p104 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -200 0 0 {name=MDU3
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -506,7 +505,7 @@ C {lab_pin.sym} 1330 -200 0 1 {name=p106 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1370 -170 0 0 {name=p107 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1370 -200 0 0 {name=p108 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MU3
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=8
@@ -520,10 +519,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 70 0 0 {name=p109 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1180 100 0 1 {name=p110 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 100 0 1 {name=p110 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 130 0 0 {name=p111 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1220 100 0 0 {name=p112 sig_type=std_logic lab=avss}
-T {8 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1260 80 0 0 0.2 0.2 {}
+T {8 units} 1260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MIP4a
 W=1
 L=0.15
@@ -597,7 +596,7 @@ C {lab_pin.sym} 1580 -450 0 1 {name=p126 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 1620 -420 0 0 {name=p127 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 -450 0 0 {name=p128 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MSW4
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -610,12 +609,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -230 0 0 {name=p129 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 1620 -230 0 0 {name=p129 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1580 -200 0 1 {name=p130 sig_type=std_logic lab=on4}
 C {lab_pin.sym} 1620 -170 0 0 {name=p131 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1620 -200 0 0 {name=p132 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 -200 0 0 {name=MDU4
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -633,7 +632,7 @@ C {lab_pin.sym} 1730 -200 0 1 {name=p134 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 1770 -170 0 0 {name=p135 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1770 -200 0 0 {name=p136 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MU4
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=16
@@ -647,10 +646,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 70 0 0 {name=p137 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 1580 100 0 1 {name=p138 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 100 0 1 {name=p138 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1620 130 0 0 {name=p139 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 100 0 0 {name=p140 sig_type=std_logic lab=avss}
-T {16 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 1660 80 0 0 0.2 0.2 {}
+T {16 units} 1660 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MIP5a
 W=1
 L=0.15
@@ -724,7 +723,7 @@ C {lab_pin.sym} 1980 -450 0 1 {name=p154 sig_type=std_logic lab=tb5}
 C {lab_pin.sym} 2020 -420 0 0 {name=p155 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2020 -450 0 0 {name=p156 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=MSW5
-W=4
+W=16
 L=0.15
 nf=1
 mult=1
@@ -737,12 +736,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -230 0 0 {name=p157 sig_type=std_logic lab=c_p}
+C {lab_pin.sym} 2020 -230 0 0 {name=p157 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1980 -200 0 1 {name=p158 sig_type=std_logic lab=on5}
 C {lab_pin.sym} 2020 -170 0 0 {name=p159 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2020 -200 0 0 {name=p160 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 2150 -200 0 0 {name=MDU5
-W=4
+W=16
 L=0.15
 nf=1
 mult=1
@@ -760,7 +759,7 @@ C {lab_pin.sym} 2130 -200 0 1 {name=p162 sig_type=std_logic lab=tb5}
 C {lab_pin.sym} 2170 -170 0 0 {name=p163 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2170 -200 0 0 {name=p164 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MU5
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=32
@@ -774,49 +773,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 70 0 0 {name=p165 sig_type=std_logic lab=n5}
-C {lab_pin.sym} 1980 100 0 1 {name=p166 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1980 100 0 1 {name=p166 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2020 130 0 0 {name=p167 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2020 100 0 0 {name=p168 sig_type=std_logic lab=avss}
-T {32 units, unit 1.58/2 for a 0.75 mV step at tt with the smaller M2, as mult because a total W of 5 to 7 at L 2 hits a bad model bin} 2060 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=MCP
-W=20
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 -430 0 0 {name=p169 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 2580 -400 0 1 {name=p170 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2620 -370 0 0 {name=p171 sig_type=std_logic lab=c_p}
-C {lab_pin.sym} 2620 -400 0 0 {name=p172 sig_type=std_logic lab=avss}
-T {cascode isolates x from the switch nodes} 2660 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MCN
-W=20
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2920 -430 0 0 {name=p173 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 2880 -400 0 1 {name=p174 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2920 -370 0 0 {name=p175 sig_type=std_logic lab=c_n}
-C {lab_pin.sym} 2920 -400 0 0 {name=p176 sig_type=std_logic lab=avss}
+T {32 units} 2060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MSWF
-W=4
+W=16
 L=0.15
 nf=1
 mult=1
@@ -829,13 +791,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2920 -230 0 0 {name=p177 sig_type=std_logic lab=c_n}
+C {lab_pin.sym} 2920 -230 0 0 {name=p177 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 2880 -200 0 1 {name=p178 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2920 -170 0 0 {name=p179 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2920 -200 0 0 {name=p180 sig_type=std_logic lab=avss}
-T {always on, matches the bit switches} 2960 -220 0 0 0.2 0.2 {}
+T {always on, as wide as the bit 5 switch} 2960 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MUF
-W=1.58
+W=4.74
 L=2
 nf=1
 mult=32
@@ -849,7 +811,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2920 70 0 0 {name=p181 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 2880 100 0 1 {name=p182 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2880 100 0 1 {name=p182 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2920 130 0 0 {name=p183 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2920 100 0 0 {name=p184 sig_type=std_logic lab=avss}
 T {32 units balance code 32} 2960 80 0 0 0.2 0.2 {}
+T {switches at 2 units per um, under 10 mV at code 63} 2060 -290 0 0 0.2 0.2 {}
+T {no cascode, because X falls to 0.2 V at code 63 and two stacked devices do not fit under it} 2600 -420 0 0 0.2 0.2 {}
