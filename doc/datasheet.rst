@@ -304,5 +304,3 @@ figure.
   four mismatch samples there gives 53.80 dBc against the 54 dBc limit.
 - Stress reaches 1.9495 V against the 1.90 V target, and the power-down current 9.57 uA at
   fs_85_1v9_low against the 5 uA target. Both meet their limits.
-- The trim DAC's cascode keeps less than its 50 mV target of Vds - Vdsat at the 85 C
-  crossings.

@@ -342,6 +342,164 @@ Follower, trim DAC and bias
   not rerun. The damping branch and RZ are both high_po, so the balance between ring and
   tail still moves with the resistor corner. Less wiring capacitance at X (the I2 rows and
   the x trunk) is the next lever.
+- **Trim DAC cell out of headroom.** Once the follower set X lower (c473498), no device of
+  the cascoded DAC cell kept its 50 mV of Vds - Vdsat. The cell was a unit of 1.58/2 um on
+  vbn, a bit switch and a 20/0.5 um cascode on vbnc (about 1.04 V), on both X_p and X_n's
+  fixed 32 units. At code 63 the DAC's own current pulls X_p down to 0.22 to 0.32 V, and a
+  unit at vbn's current density has the Vdsat of I2, 0.15 to 0.22 V. The cascodes were in
+  triode at every corner and the units of X_p at code 63 kept -76 to -15 mV. The table
+  below gives the worst margin over the held B range (VCMI - 0.33 V to VCMI + 0.175 V) and
+  codes 0, 32 and 63, from a DC sweep of the follower, bias and DAC schematics (scratch
+  harness, c473498 before and ed0406b after).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - X_p units before
+       - X_p cascode before
+       - X_n unit before
+       - X_n cascode before
+       - X_p units now
+       - X_n unit now
+     * - tt
+       - -44 mV
+       - -84 mV
+       - 19 mV
+       - -31 mV
+       - 123 mV
+       - 212 mV
+     * - ss_cold
+       - -29 mV
+       - -67 mV
+       - 29 mV
+       - -21 mV
+       - 119 mV
+       - 199 mV
+     * - fs_cold
+       - -22 mV
+       - -69 mV
+       - 35 mV
+       - -27 mV
+       - 111 mV
+       - 187 mV
+     * - ss_hot
+       - -63 mV
+       - -111 mV
+       - 10 mV
+       - -41 mV
+       - 136 mV
+       - 247 mV
+     * - ff_hot
+       - -63 mV
+       - -103 mV
+       - 5 mV
+       - -41 mV
+       - 127 mV
+       - 226 mV
+     * - worst of the 32 crossings
+       - -76 mV (sf_85_1v7)
+       - -112 mV (fs_85_1v7)
+       - -9 mV (sf_85_1v7_high)
+       - -51 mV (ff_85_1v7_low)
+       - 100 mV (ff_m20_1v7)
+       - 174 mV (ff_m20_1v7_high)
+
+  The units now sit on their own gate. vbnc comes from a diode of 11 unit devices that MPC
+  feeds with 40 uA, as MPN feeds vbn, and each unit is one 4.74/2 um device (mult for the
+  binary weights), so the units run at a third of vbn's current density, about 3.5 uA
+  each, with a Vdsat of 0.09 to 0.13 V. The cascode is gone on both sides, and the switches
+  carry 2 units per um, which drops less than 10 mV at code 63. The DAC's port list lost
+  vbn. Attempts that failed (same harness, tt, the locked corners and the crossings):
+
+  - Cascode kept, widened to 80/0.5 um, with its gate swept from 0.55 to 0.95 V by an
+    ideal source (tt, ss_hot and the two worst crossings). At code 63 the unit and the
+    cascode never both held their margin, and the best gate (0.90 V) left -54 mV at
+    sf_85_1v7_low. The stack needs about 0.32 V under X, and X_p has 0.21 to 0.30 V
+    there.
+  - No cascode, units still on vbn at 1.58/2 um. The worst was 33 mV at sf_85_1v7, where a
+    vbn-density unit has 0.21 V of Vdsat.
+  - A long single unit on vbn (2.77/4 um, no cascode). The kit's nfet_01v8 threshold falls
+    with length at a fixed gate voltage (0.551 V at 2 um, 0.538 V at 4 um, tt), so Vdsat
+    rose and the worst fell to 23 mV at sf_85_1v7.
+  - A short unit on vbn (1.04/1 um). The worst was 39 mV at sf_85_1v7_low, with a third
+    of the gate area for matching.
+  - Units of several fingers on vbnc (6.32 um, nf = 4). ngspice stopped with "Pclm is not
+    positive", as in the model bin note above, because the kit selects the bin by the total
+    width. A diode of 1.58 um fingers against 3.16 um units sat in another bin and gave a
+    quarter less current than the ratio. Units and diode are therefore the same single device.
+  - A diode of 10 devices gave 0.8075 mV a code at tt (``offset``, ``--samples 0``). The old
+    cell lost about 8% of its current in triode at code 63, so its 0.7025 mV (c473498) had
+    hidden the unit's full weight. With 11 devices the step is 0.7504 mV.
+
+  The cell's output conductance into X is now 10 to 55 uS over X's range at codes 32 and 63,
+  against 8 to 300 uS for the old cell, whose cascode entered triode as X fell. The DC
+  transfer of follower p gives 0.3 to 1.4 dB less HD3 than before at tt, ss_hot, ff_hot,
+  ff_85_1v7_low and fs_85_1v7_low. M1 carries at most 0.75 of I1 at code 63 (0.72 before).
+
+  Runs at ed0406b (``signoff sim``, one corner each, schematic DAC and bias):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - trim step before (c473498)
+       - trim step now
+       - V(0) - V(32)
+       - V(32) - V(63)
+       - step range over the codes
+     * - tt
+       - 0.7025 mV
+       - 0.7504 mV
+       - 26.29 mV
+       - 20.97 mV
+       - 0.602 to 0.901 mV
+     * - ss_cold
+       - 0.6092 mV
+       - 0.6394 mV
+       - 22.40 mV
+       - 17.87 mV
+       - 0.514 to 0.767 mV
+     * - fs_cold
+       - 0.6742 mV
+       - 0.7166 mV
+       - 25.06 mV
+       - 20.07 mV
+       - 0.580 to 0.856 mV
+     * - ss_hot
+       - 0.7262 mV
+       - 0.7931 mV
+       - 27.76 mV
+       - 22.19 mV
+       - 0.634 to 0.946 mV
+     * - ff_hot
+       - 0.7960 mV
+       - 0.8764 mV
+       - 30.70 mV
+       - 24.50 mV
+       - 0.701 to 1.049 mV
+
+  The trim steps come from ``offset`` and the ranges from the ``code_sweep`` bench of
+  ``sweeps/review.toml``. Every step over the 64 codes has the right sign at every locked
+  corner, and the smaller side at ss_cold is 17.87 mV against the 16 mV that the offset
+  budget needs (15.89 mV at 4e5995b). Against c473498, ``stability`` (codes 0 and 63) went
+  from 96.3 to 90.2 degrees at ss_cold and from 87.2 to 83.7 degrees at ff_hot, both in common
+  mode with 1 pF at code 63. ``noise`` went from 209.4 to 212.4 uVrms at tt, because the units
+  run at a higher gm for their current. ``wakeup`` at ss_cold is 0.709 us as before, and
+  ``offset`` at tt with its 8 mismatch samples trims to 0.56 mV at worst (0.62 mV before).
+
+  Two points stay open:
+
+  - The step follows M1's overdrive, while the DAC current follows the bench current, so it
+    spans 0.64 to 0.88 mV over the locked corners, a ratio of 1.37 against the 1.14 of the
+    0.70 to 0.80 mV band. The row is judged at tt alone. The old cell spanned 0.61 to 0.80 mV,
+    a little narrower because its cascode lost more current at the hot corners. Holding the
+    band at every corner needs a DAC reference that follows gm1, which no sizing of this cell
+    gives.
+  - The DAC now delivers its full current at code 63, so X_p sits up to 32 mV lower there
+    than with the old cell. I2 (MI2, on vbn) keeps 41 to 64 mV of Vds - Vdsat at code 63
+    over the locked corners and three of the worst crossings, against 73 to 91 mV before. Its
+    100 mV target holds at code 32 (122 mV or more).
 
 Drawn core
 ----------
