@@ -487,6 +487,8 @@ Follower, trim DAC and bias
   mode with 1 pF at code 63. ``noise`` went from 209.4 to 212.4 uVrms at tt, because the units
   run at a higher gm for their current. ``wakeup`` at ss_cold is 0.709 us as before, and
   ``offset`` at tt with its 8 mismatch samples trims to 0.56 mV at worst (0.62 mV before).
+  ``power`` at tt rose from 4.19 to 4.22 mW, as MPC now draws 40 uA instead of 10 uA, and
+  ``pdcurrent`` at ff_hot stays at 6.90 uA.
 
   Two points stay open:
 
