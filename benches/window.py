@@ -73,7 +73,11 @@ def follower_devices(devices):
 
 
 def trim_devices(netlist_text, followers):
-    """The trim DAC's unit sources and cascodes: NMOS on I2's gate net, and NMOS with a diffusion on X."""
+    """The trim DAC's unit sources and cascodes: NMOS gated by a bias port, at avss or with a diffusion on X.
+
+    A bias port is one of the DAC's ports that is neither X, a trim bit nor a supply. The
+    switches have their gates on the bits, so they are not counted.
+    """
     analog = join_continuations((ROOT / "spice" / "fesk_analog.spice").read_text())
     cells = subcircuits("\n".join(analog))
     cells.update(subcircuits(netlist_text))
@@ -87,18 +91,17 @@ def trim_devices(netlist_text, followers):
     instance, dac_nets = instance_nets(parent, "fesk_trimdac", cells)
     dac = kit_devices(cells["fesk_trimdac"], cells, f"xdut.{instance}", dac_nets, instance + "_")
 
-    bias = {device.nets[1] for side in followers.values() for device in side["roles"]["I2"]}
-    if not bias <= set(core_nets):
-        raise BenchError(f"I2's gate {sorted(bias)} is not a port of fesk_core")
-    units_gate = {core_nets[net] for net in bias}
+    fixed = {"x_p", "x_n", "dump_p", "dump_n", "avdd", "avss"} | {f"t{bit}" for bit in range(6)}
+    bias = {dac_nets[port] for port in dac_nets if port not in fixed}
+    if not bias:
+        raise BenchError("the trim DAC has no bias port")
+    ground = dac_nets["avss"]
     outputs = {core_nets[f"x_{side}"] for side in followers}
-    units = [device for device in dac if device.kind == "nfet" and device.nets[1] in units_gate]
-    cascodes = [device for device in dac if device.kind == "nfet" and diffusions(device) & outputs]
-    for side in followers:
-        if not any(core_nets[f"x_{side}"] in diffusions(device) for device in cascodes):
-            raise BenchError(f"no trim DAC device with its diffusion on x_{side}")
+    gated = [device for device in dac if device.kind == "nfet" and device.nets[1] in bias]
+    units = [device for device in gated if ground in diffusions(device)]
+    cascodes = [device for device in gated if diffusions(device) & outputs]
     if not units:
-        raise BenchError("no trim DAC unit source on I2's gate net")
+        raise BenchError(f"no trim DAC unit source on a bias port {sorted(bias)}")
     return units + cascodes
 
 

@@ -6,7 +6,7 @@ set I2_W 180;   set I2_L 2;     set I2_NF 180;  set I2_ROWS 10
 set M2_W 12;    set M2_L 0.5;   set M2_NF 4
 set MSH_W 4;    set MSH_L 0.5;  set MSH_NF 1
 set MD_W 1;     set MD_L 1;     set MD_NF 1
-set RSA_W 0.35; set RSA_LEGS 12
+set RSA_W 0.35; set RSA_LEGS 14
 set RSH_W 0.35; set RSH_LEGS 16
 set SHIFT_LEG 63                ;# drawn leg of RSA and RSH
 set RZ_W 2;     set RZ_L 8.6
@@ -942,8 +942,8 @@ foreach count [split_rows $I2_NF $I2_ROWS] {
     lappend i2_rows i2_$count
 }
 
-# RSA and RSH are folds of one leg, so the ratio sees one shape. Magic extracts 12 and 16
-# folds of it as 753.27 and 1005.8 um, and the schematic carries those lengths.
+# RSA and RSH are folds of one leg, so the ratio sees one shape. Magic extracts 14 and 16
+# folds of it as 879.53 and 1005.8 um, and the schematic carries those lengths.
 if {$RSA_W != $RSH_W} {error "RSA and RSH must share one leg"}
 if {$RSA_LEGS % 2 || $RSH_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
 set leg_l $SHIFT_LEG

@@ -3,7 +3,7 @@
 xbias ibias pd vbp vbn vbnc vcmi avdd avss fesk_bias
 xclk clk pd park s2_reset cmp_en phi1 phi1b phi2 phi3 phi3b cmpclk avdd avss fesk_clockgen
 xcore inp inn outp outn phi1 phi1b phi2 phi3 phi3b vcmi vbp vbn x_p x_n avdd avss fesk_core
-xdac x_p x_n t0 t1 t2 t3 t4 t5 vbnc avdd avss fesk_trimdac
+xdac x_p x_n t0 t1 t2 t3 t4 t5 vbnc outn outp avdd avss fesk_trimdac
 xcmp outp outn swap cmpclk cmp avdd avss fesk_strongarm
 
 * WIRE ESTIMATES

@@ -166,7 +166,8 @@ def test_trim_devices_are_the_units_and_cascodes(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("XMCN x_n vbnc", "XMCN x_p vbnc"), "no trim DAC device with its diffusion on x_n"),
+    (lambda text: text.replace(" vbn avss avss sky130_fd_pr__nfet_01v8 L=2", " t0 avss avss sky130_fd_pr__nfet_01v8 L=2"),
+     "no trim DAC unit source"),
     (lambda text: text.replace(" vbn avss avss sky130_fd_pr__nfet_01v8 L=2", " vbp avss avss sky130_fd_pr__nfet_01v8 L=2"),
      "no trim DAC unit source"),
 ])

@@ -96,7 +96,7 @@ mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, 16 folds of RSA's leg, shift = 0.57 Vgs(MD). The legs total about 2 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.53 Vgs(MD). The legs total about 2 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 420 270 0 0 {name=p24 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 300 0 1 {name=p25 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 330 0 0 {name=p26 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 300 0 0 {name=p27 sig_type=std_logic lab=avss}
-T {12 um, so x moves only 0.1 V as the trim code moves M2's current from 480 to 250 uA} 460 280 0 0 0.2 0.2 {}
+T {12 um, so its Vgs, and with it x, varies less over the corners} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MD
 W=1
 L=1
@@ -145,14 +145,14 @@ C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
 T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=753.27
+L=879.53
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=p32 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1200 30 0 0 {name=p33 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
-T {upper leg, 12 folds of RSH's leg, under 0.5 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
+T {upper leg, 14 folds of RSH's leg, under 0.5 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
 W=2
 L=8.6

@@ -13,6 +13,8 @@ C {ipin.sym} -600 -200 0 0 {name=p1006 lab=t3}
 C {ipin.sym} -600 -160 0 0 {name=p1007 lab=t4}
 C {ipin.sym} -600 -120 0 0 {name=p1008 lab=t5}
 C {ipin.sym} -600 -40 0 0 {name=p1010 lab=vbnc}
+C {iopin.sym} -600 -20 0 0 {name=p1013 lab=dump_p}
+C {iopin.sym} -600 -10 0 0 {name=p1014 lab=dump_n}
 C {iopin.sym} -600 0 0 0 {name=p1011 lab=avdd}
 C {iopin.sym} -600 40 0 0 {name=p1012 lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MIP0a
@@ -119,7 +121,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 170 -230 0 0 {name=p21 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 170 -230 0 0 {name=p21 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 130 -200 0 1 {name=p22 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 170 -170 0 0 {name=p23 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 170 -200 0 0 {name=p24 sig_type=std_logic lab=avss}
@@ -246,7 +248,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 570 -230 0 0 {name=p49 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 570 -230 0 0 {name=p49 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 530 -200 0 1 {name=p50 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 570 -170 0 0 {name=p51 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 570 -200 0 0 {name=p52 sig_type=std_logic lab=avss}
@@ -373,7 +375,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 970 -230 0 0 {name=p77 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 970 -230 0 0 {name=p77 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 930 -200 0 1 {name=p78 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 970 -170 0 0 {name=p79 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 970 -200 0 0 {name=p80 sig_type=std_logic lab=avss}
@@ -500,7 +502,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1370 -230 0 0 {name=p105 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1370 -230 0 0 {name=p105 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 1330 -200 0 1 {name=p106 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1370 -170 0 0 {name=p107 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1370 -200 0 0 {name=p108 sig_type=std_logic lab=avss}
@@ -627,7 +629,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1770 -230 0 0 {name=p133 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1770 -230 0 0 {name=p133 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 1730 -200 0 1 {name=p134 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 1770 -170 0 0 {name=p135 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1770 -200 0 0 {name=p136 sig_type=std_logic lab=avss}
@@ -754,7 +756,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2170 -230 0 0 {name=p161 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 2170 -230 0 0 {name=p161 sig_type=std_logic lab=dump_p}
 C {lab_pin.sym} 2130 -200 0 1 {name=p162 sig_type=std_logic lab=tb5}
 C {lab_pin.sym} 2170 -170 0 0 {name=p163 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2170 -200 0 0 {name=p164 sig_type=std_logic lab=avss}
@@ -814,6 +816,44 @@ C {lab_pin.sym} 2920 70 0 0 {name=p181 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2880 100 0 1 {name=p182 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2920 130 0 0 {name=p183 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2920 100 0 0 {name=p184 sig_type=std_logic lab=avss}
-T {32 units balance code 32} 2960 80 0 0 0.2 0.2 {}
+T {32 units balance code 32 at X_n} 2960 80 0 0 0.2 0.2 {}
 T {switches at 2 units per um, under 10 mV at code 63} 2060 -290 0 0 0.2 0.2 {}
+T {a unit that is off dumps into outn, the output of follower p, so M2 carries the same current at every code and X stays put} 60 -290 0 0 0.2 0.2 {}
 T {no cascode, because X falls to 0.2 V at code 63 and two stacked devices do not fit under it} 2600 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=MSWG
+W=16
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -230 0 0 {name=p3001 sig_type=std_logic lab=dump_n}
+C {lab_pin.sym} 3280 -200 0 1 {name=p3002 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3320 -170 0 0 {name=p3003 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 3320 -200 0 0 {name=p3004 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 100 0 0 {name=MUG
+W=4.74
+L=2
+nf=1
+mult=31
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 70 0 0 {name=p3005 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 3280 100 0 1 {name=p3006 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 3320 130 0 0 {name=p3007 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3320 100 0 0 {name=p3008 sig_type=std_logic lab=avss}
+T {31 units to outp, so that both followers' M2 carry I1 - I2 - 63 units at every code} 3340 80 0 0 0.2 0.2 {}
