@@ -179,3 +179,58 @@ def finish(main):
     except (BenchError, RecordError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# NETLIST READING
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with continuations joined and includes expanded."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    joined = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines = []
+    for line in joined:
+        match = re.match(r"\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            target = Path(match[1].replace("$ROOT", str(ROOT)))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines += logical_lines(target, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(lines):
+    """Each subcircuit's ports and instances, names lowered as ngspice does."""
+    subcircuits = {}
+    current = None
+    for line in lines:
+        line = re.sub(r"'[^']*'|\{[^}]*\}", "expr", line.lower())
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = {"ports": ports, "instances": []}
+            subcircuits[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nodes = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                nodes.append(word)
+            current["instances"].append((words[0], nodes[:-1], nodes[-1]))
+    return subcircuits

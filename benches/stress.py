@@ -2,34 +2,43 @@
 
 import itertools
 import os
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from deck import ROOT, BenchError, environment, held_controls, run
+from deck import PERIOD, ROOT, BenchError, environment, held_controls, logical_lines, read_subcircuits, run
+from fesk import RecordError
+from fesk.waveform import read_waveforms
 
 SAMPLER_CELLS = ("fesk_bootstrap", "fesk_samplecap", "fesk_plate_switch")
 TOP_INSTANCE = "xdut"
 TOP_NODES = ("inp inn outp outn clk pd ibias t0 t1 t2 t3 t4 t5 park swap cmp_en s2_reset cmp avdd avss").split()
 
-PERIOD = 10e-9
 EDGE = 100e-12
 FULL_SCALE = 0.225  # each side, 0.9 Vpp differential
+OVER_RANGE = 1.1 * FULL_SCALE
 COMMON_MODE = 0.9
 TONE = 61 / 128 * 100e6
 TRACK_WINDOW = 0.5e-9
 FORWARD_LIMIT = 0.2
 
-# Power-down, then +FS, -FS, a full-scale tone, and a second power-down with +FS across it.
+# Power-down, then +FS, -FS, a full-scale tone, and a second power-down with +FS across it, both
+# toggled at a track start. Then the input 10 % over full scale, stepping between its ends in hold
+# so that each track starts against the opposite held level, with a third power-down entered and
+# left mid-hold.
 PD_FIRST_EXIT = 20e-9
 PLUS_END = 80e-9
 MINUS_END = 140e-9
 TONE_END = 215e-9
 PD_ENTRY = 220e-9
 PD_SECOND_EXIT = 250e-9
-STOP = 290e-9
+OVER_STEPS = ((295.5e-9, -1), (305.5e-9, 1), (315.5e-9, -1), (330.5e-9, 1))  # p side, 1 ns ramps
+PD_MID_HOLD_ENTRY = 327.5e-9
+PD_MID_HOLD_EXIT = 337.5e-9
+STOP = 345e-9
+
+PD_EDGES = (PD_FIRST_EXIT, PD_ENTRY, PD_SECOND_EXIT, PD_MID_HOLD_ENTRY, PD_MID_HOLD_EXIT)
+PD_EXITS = (PD_FIRST_EXIT, PD_SECOND_EXIT, PD_MID_HOLD_EXIT)
 
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "cap_mim": ("top", "bottom")}
 TERMINAL_NAMES = {"d": "drain", "g": "gate", "s": "source", "b": "bulk", "top": "top plate", "bottom": "bottom plate"}
@@ -40,60 +49,6 @@ class StressError(RuntimeError):
 
 
 # NETLIST READING
-def logical_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined and includes expanded."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        return []
-    seen.add(path.resolve())
-    if not path.is_file():
-        raise StressError(f"{path}: no such netlist")
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    lines = []
-    for line in joined:
-        match = re.match(r"\.include\s+['\"]?([^'\"\s]+)", line, re.I)
-        if match:
-            target = Path(match[1].replace("$ROOT", str(ROOT)))
-            if not target.is_absolute():
-                target = path.parent / target
-            lines += logical_lines(target, seen)
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subcircuits(lines):
-    """Each subcircuit's ports and instances, names lowered as ngspice does."""
-    subcircuits = {}
-    current = None
-    for line in lines:
-        line = re.sub(r"'[^']*'|\{[^}]*\}", "expr", line.lower())
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = {"ports": ports, "instances": []}
-            subcircuits[words[1]] = current
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            nodes = []
-            for word in words[1:]:
-                if "=" in word:
-                    break
-                nodes.append(word)
-            current["instances"].append((words[0], nodes[:-1], nodes[-1]))
-    return subcircuits
-
-
 def device_kind(model):
     for kind in ("nfet", "pfet", "cap_mim"):
         if model.startswith("sky130_fd_pr__" + kind):
@@ -146,7 +101,7 @@ def sampler_devices(subcircuits, top_nodes=TOP_NODES):
         kind = device_kind(target)
         if len(hierarchical) != len(TERMINALS[kind]):
             raise StressError(f"{path}.{instance}: {len(hierarchical)} terminals for a {kind}")
-        devices.append({"name": f"{path}.{instance}", "kind": kind, "cell": cell,
+        devices.append({"name": f"{path}.{instance}", "kind": kind, "cell": cell, "model": target,
                         "nodes": dict(zip(TERMINALS[kind], hierarchical))})
 
     def walk(name, path, mapping, cell):
@@ -199,8 +154,8 @@ def sampler_devices(subcircuits, top_nodes=TOP_NODES):
 
 
 # STIMULUS
-def input_waveform(sign):
-    """PWL points of one input: DC levels, then the tone, each joined by a 5 ns ramp."""
+def input_points(sign):
+    """PWL points of one input: DC levels, the tone, then the over-range steps."""
     points = [(0.0, COMMON_MODE + sign * FULL_SCALE), (PLUS_END, COMMON_MODE + sign * FULL_SCALE),
               (PLUS_END + 5e-9, COMMON_MODE - sign * FULL_SCALE), (MINUS_END, COMMON_MODE - sign * FULL_SCALE),
               (MINUS_END + 5e-9, COMMON_MODE)]
@@ -208,8 +163,18 @@ def input_waveform(sign):
         envelope = min(1.0, (time - MINUS_END - 5e-9) / 5e-9)
         phase = 2 * np.pi * TONE * (time - MINUS_END - 5e-9)
         points.append((time, COMMON_MODE + sign * envelope * FULL_SCALE * np.sin(phase)))
-    points += [(TONE_END + 2e-9, COMMON_MODE + sign * FULL_SCALE), (STOP, COMMON_MODE + sign * FULL_SCALE)]
-    return " ".join(f"{time:.5g} {value:.5f}" for time, value in points)
+    level = COMMON_MODE + sign * FULL_SCALE
+    points.append((TONE_END + 2e-9, level))
+    for time, end in OVER_STEPS:
+        points.append((time, level))
+        level = COMMON_MODE + sign * end * OVER_RANGE
+        points.append((time + 1e-9, level))
+    points.append((STOP, level))
+    return points
+
+
+def input_waveform(sign):
+    return " ".join(f"{time:.5g} {value:.5f}" for time, value in input_points(sign))
 
 
 def toggle_points(first, second, edges):
@@ -223,7 +188,6 @@ def toggle_points(first, second, edges):
 
 
 def deck(header, netlist, nodes, data_path, dvdd):
-    pd_edges = [PD_FIRST_EXIT, PD_ENTRY, PD_SECOND_EXIT]
     saved = " ".join(sorted(node for node in nodes if node != "0"))
     return f"""Fesk stress: sampler terminal voltages over full-scale inputs, track starts and power-down
 .include {header}
@@ -235,7 +199,7 @@ vavdd avdd 0 {{vdd}}
 vavss avss 0 0
 
 * BENCH BIAS, A 10 UA SINK GATED OFF IN POWER-DOWN
-ibias ibias 0 pwl({toggle_points(0, 10e-6, pd_edges)})
+ibias ibias 0 pwl({toggle_points(0, 10e-6, PD_EDGES)})
 
 * INPUTS THROUGH 50 OHM
 vsp sp 0 pwl({input_waveform(+1)})
@@ -246,7 +210,7 @@ rsn sn inn 50
 * CLOCK AND CONTROLS
 vclk clksrc 0 pulse({{dvdd}} 0 4.9n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
-vpd pd 0 pwl({toggle_points(dvdd, 0, pd_edges)})
+vpd pd 0 pwl({toggle_points(dvdd, 0, PD_EDGES)})
 {held_controls()}
 
 xdut {" ".join(TOP_NODES)} fesk_analog
@@ -269,28 +233,6 @@ wrdata {data_path} {saved}
 
 
 # MEASUREMENT
-def read_waveforms(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"{path}: ngspice wrote no waveforms")
-    with path.open() as handle:
-        names = handle.readline().split()
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise StressError(f"{path}: cannot read the waveforms: {error}") from None
-    if table.shape[0] < 100 or table.shape[1] != len(names):
-        raise StressError(f"{path}: {table.shape} values for {len(names)} columns")
-    if not np.all(np.isfinite(table)):
-        raise StressError(f"{path}: a waveform value is not finite")
-    waves = {}
-    for index, name in enumerate(names[1:], start=1):
-        name = name.lower()
-        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        waves[name] = table[:, index]
-    return table[:, 0], waves
-
-
 def voltage(waves, node, length):
     if node == "0":
         return np.zeros(length)
@@ -315,30 +257,40 @@ def worst_pairs(devices, time, waves):
     return results
 
 
-def junctions(devices, time, waves):
-    """Reverse bias of the well junctions, smallest first; negative means forward."""
+def junction_rows(devices, time, waves):
+    """Each watched junction as (kind, device, p side node, n side node, reverse bias over time)."""
     rows = []
     for device in devices:
         if device["kind"] == "cap_mim":
             continue
         _, _, ports = device["cell"]
-        substrate = voltage(waves, ports.get("avss", "0"), len(time))
-        bulk = voltage(waves, device["nodes"]["b"], len(time))
+        substrate_node = ports.get("avss", "0")
+        substrate = voltage(waves, substrate_node, len(time))
+        bulk_node = device["nodes"]["b"]
+        bulk = voltage(waves, bulk_node, len(time))
         if device["kind"] == "pfet":
-            rows.append(("n-well to substrate", device["name"], bulk - substrate))
-        elif device["nodes"]["b"] != ports.get("avss"):
+            rows.append(("n-well to substrate", device, substrate_node, bulk_node, bulk - substrate))
+        elif bulk_node != ports.get("avss"):
             deep = voltage(waves, ports["avdd"], len(time))
-            rows.append(("p-well to deep n-well", device["name"], deep - bulk))
-            rows.append(("deep n-well to substrate", device["name"], deep - substrate))
+            rows.append(("p-well to deep n-well", device, bulk_node, ports["avdd"], deep - bulk))
+            rows.append(("deep n-well to substrate", device, substrate_node, ports["avdd"], deep - substrate))
         for terminal in ("d", "s"):
-            diffusion = voltage(waves, device["nodes"][terminal], len(time))
-            reverse = diffusion - bulk if device["kind"] == "nfet" else bulk - diffusion
-            rows.append((f"{TERMINAL_NAMES[terminal]} to bulk", device["name"], reverse))
+            node = device["nodes"][terminal]
+            diffusion = voltage(waves, node, len(time))
+            if device["kind"] == "nfet":
+                rows.append((f"{TERMINAL_NAMES[terminal]} to bulk", device, bulk_node, node, diffusion - bulk))
+            else:
+                rows.append((f"{TERMINAL_NAMES[terminal]} to bulk", device, node, bulk_node, bulk - diffusion))
+    return rows
+
+
+def junctions(devices, time, waves):
+    """Reverse bias of the well junctions, smallest first; negative means forward."""
     summary = {}
     forward = []
-    for kind, name, reverse in rows:
+    for kind, device, _, _, reverse in junction_rows(devices, time, waves):
         index = int(np.argmin(reverse))
-        least = (float(reverse[index]), name, float(time[index]))
+        least = (float(reverse[index]), device["name"], float(time[index]))
         if kind not in summary or least[0] < summary[kind][0]:
             summary[kind] = least
         if least[0] < -FORWARD_LIMIT:
@@ -347,13 +299,50 @@ def junctions(devices, time, waves):
     return summary, forward
 
 
+def forward_bias(devices, time, waves):
+    """The most forward-biased junction: (volts forward, kind, device, p side, n side, time)."""
+    worst = None
+    for kind, device, anode, cathode, reverse in junction_rows(devices, time, waves):
+        index = int(np.argmin(reverse))
+        if worst is None or -reverse[index] > worst[0]:
+            worst = (float(-reverse[index]), kind, device, anode, cathode, float(time[index]))
+    if worst is None:
+        raise StressError("no junction to watch")
+    return worst
+
+
+def control_node(cell, devices):
+    """The ctl node of a bootstrap cell, under its hierarchical or its flat extracted name."""
+    _, path, _ = cell
+    nodes = {node for device in devices if device["cell"] is cell for node in device["nodes"].values()}
+    found = [node for node in (f"{path}.ctl", f"{path}_ctl") if node in nodes]
+    if not found:
+        raise StressError(f"{path}: no ctl node on its devices")
+    return found[0]
+
+
+def ctl_lift(devices, cells, time, waves):
+    """Largest excursion of each bootstrap's ctl above its avdd, largest first: (volts, cell path, time)."""
+    rows = []
+    for cell in cells:
+        name, path, ports = cell
+        if name != "fesk_bootstrap":
+            continue
+        lift = voltage(waves, control_node(cell, devices), len(time)) - voltage(waves, ports["avdd"], len(time))
+        index = int(np.argmax(lift))
+        rows.append((float(lift[index]), path, float(time[index])))
+    if len(rows) != 2:
+        raise StressError(f"expected two bootstraps, found {len(rows)}")
+    return sorted(rows, reverse=True)
+
+
 def rising_edges(time, wave, threshold):
     above = wave > threshold
     indices = np.nonzero(above[1:] & ~above[:-1])[0] + 1
     return time[indices]
 
 
-def track_start_stress(devices, time, waves, vdd):
+def track_start_stress(devices, time, waves, vdd, exits=PD_EXITS):
     """Peak gate-to-A voltage of each S1 in the first 0.5 ns of every track, and of the tracks after pd exit."""
     rows = []
     for device in devices:
@@ -373,7 +362,7 @@ def track_start_stress(devices, time, waves, vdd):
             window = (time >= start) & (time <= start + TRACK_WINDOW)
             peaks.append((float(np.max(gate[window] - plate[window])), float(start)))
         after_exit = [max((peak for peak in peaks if exit_time < peak[1] < exit_time + PERIOD * 1.5), default=None)
-                      for exit_time in (PD_FIRST_EXIT, PD_SECOND_EXIT)]
+                      for exit_time in exits]
         if None in after_exit:
             raise StressError(f"{path}: no track start follows a power-down exit")
         rows.append((device["name"], max(peaks), after_exit, len(starts)))
@@ -402,31 +391,52 @@ def main():
     time, waves = read_waveforms(data)
     ranking = worst_pairs(devices, time, waves)
     value, name, first, second, at = ranking[0]
+    lifts = ctl_lift(devices, cells, time, waves)
+    forward, kind, device, anode, cathode, forward_at = forward_bias(devices, time, waves)
     print(f"max_terminal_v = {value:.4f}")
+    print(f"above_avdd_mv = {(value - vdd) * 1e3:.1f}")
+    print(f"ctl_lift_mv = {lifts[0][0] * 1e3:.1f}")
+    print(f"forward_bias_v = {forward:.4f}")
+
     print(f"worst device {name}, {TERMINAL_NAMES[first]} to {TERMINAL_NAMES[second]}, {value:.3f} V at {at * 1e9:.2f} ns")
-    print(f"{len(devices)} devices measured; next worst:")
-    for value, name, first, second, at in ranking[1:6]:
-        print(f"  {name} {TERMINAL_NAMES[first]} to {TERMINAL_NAMES[second]} {value:.3f} V at {at * 1e9:.2f} ns")
+    print(f"{len(devices)} devices measured; next worst pairs of nodes:")
+    by_name = {device["name"]: device for device in devices}
+    seen = set()
+    for value, name, first, second, at in ranking:
+        pair = frozenset((by_name[name]["nodes"][first], by_name[name]["nodes"][second]))
+        if pair in seen:
+            continue
+        seen.add(pair)
+        if len(seen) > 1:
+            print(f"  {name} {TERMINAL_NAMES[first]} to {TERMINAL_NAMES[second]} ({' and '.join(sorted(pair))}) "
+                  f"{value:.3f} V at {at * 1e9:.2f} ns")
+        if len(seen) == 6:
+            break
+
+    for lift, path, lift_at in lifts:
+        print(f"ctl of {path} above avdd: {lift * 1e3:.1f} mV at {lift_at * 1e9:.2f} ns")
+    print(f"most forward junction: {kind} of {device['name']} ({device.get('model', device['kind'])} in "
+          f"{device['cell'][1]}), p side {anode}, n side {cathode}, {forward:.4f} V forward at {forward_at * 1e9:.2f} ns")
 
     print("junction reverse bias, least over the run:")
-    summary, forward = junctions(devices, time, waves)
+    summary, forward_rows = junctions(devices, time, waves)
     for kind, (reverse, name, at) in sorted(summary.items()):
         flag = "  FORWARD BIASED" if reverse < -FORWARD_LIMIT else ""
         print(f"  {kind}: {reverse:.3f} V at {name}, {at * 1e9:.2f} ns{flag}")
-    if forward:
+    if forward_rows:
         print(f"junctions forward biased by more than {FORWARD_LIMIT} V:")
-    for kind, reverse, name, at in forward:
+    for kind, reverse, name, at in forward_rows:
         print(f"  {name} {kind}: {reverse:.3f} V at {at * 1e9:.2f} ns")
 
     print(f"gate to A of S1, peak in the first {TRACK_WINDOW * 1e9:.1f} ns of a track:")
     for name, (peak, start), exits, count in track_start_stress(devices, time, waves, vdd):
-        print(f"  {name}: {peak:.3f} V over {count} track starts (track at {start * 1e9:.1f} ns); "
-              f"after pd exit {exits[0][0]:.3f} V and {exits[1][0]:.3f} V")
+        after = ", ".join(f"{peak_after:.3f} V" for peak_after, _ in exits)
+        print(f"  {name}: {peak:.3f} V over {count} track starts (track at {start * 1e9:.1f} ns); after pd exit {after}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (StressError, BenchError) as error:
+    except (StressError, BenchError, RecordError) as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

@@ -37,3 +37,29 @@ def sample_at(time, value, instants):
             f"lie outside the waveform's {time[0]:.4g} to {time[-1]:.4g} s"
         )
     return np.interp(instants, time, value)
+
+
+def read_waveforms(path, min_rows=100):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; return time and each named wave.
+
+    Names are lowered and lose ngspice's v( ) around them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: ngspice wrote no waveforms")
+    with path.open() as handle:
+        names = handle.readline().split()
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path}: cannot read the waveforms: {error}") from None
+    if not names or table.shape[0] < min_rows or table.shape[1] != len(names):
+        raise RecordError(f"{path}: {table.shape} values for {len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: a waveform value is not finite")
+    waves = {}
+    for index, name in enumerate(names[1:], start=1):
+        name = name.lower()
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        waves[name] = table[:, index]
+    return table[:, 0], waves

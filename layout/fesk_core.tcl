@@ -266,7 +266,7 @@ load fesk_sampler
 # Generator widths are per finger: W/nf of the schematic.
 device ms1 sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
 device mdm sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
-device min sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
+device min sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 1}
 device mck sky130_fd_pr__nfet_01v8 {w 0.6 l 0.15 nf 1}
 device mch sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}
 device mbp sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1}
@@ -278,7 +278,8 @@ device mrc sky130_fd_pr__pfet_01v8 {w 8 l 0.15 nf 2}
 device mcu sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1}
 device rdm sky130_fd_pr__res_high_po_0p35 {w 0.35 l 2}
 device rds sky130_fd_pr__res_high_po_0p35 {w 0.35 l 17}
-device cb sky130_fd_pr__cap_mim_m3_1 {w 14 l 14}
+device rmcu sky130_fd_pr__res_high_po_0p35 {w 0.35 l 15}
+device cb sky130_fd_pr__cap_mim_m3_1 {w 15 l 15}
 device cbot sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
 device unit sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
 device s2 sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4}
@@ -515,10 +516,11 @@ foreach sign {-1 1} {
 # NMOS drop up to their own channel and PMOS and capacitors down to theirs, so no riser of one
 # row can meet a riser of the other; the channels are joined at the outer end.
 # gate and ctl move in opposite directions at a track start, and so do phi1 and phi1b, so a
-# quiet track sits between each pair.
+# quiet track sits between each pair. ctl takes the outer track of each channel, away from gate
+# and phi1, because any coupling from their edges lifts it above avdd.
 set tracks {
-    n {delayed -4.5 bot -3.5 gate -2.5 avss -1.5 ctl -0.5 dummy 0.5 in 1.5 mid 2.5 phi1 3.5 avdd 4.5 phi1b 5.5 out 6.5}
-    p {top 9.5 gate 10.5 avdd 11.5 ctl 12.5 avss 13.5 phi1 14.5 bot 15.5}
+    n {ctl -4.5 avss -3.5 bot -2.5 gate -1.5 mid -0.5 delayed 0.5 dummy 1.5 in 2.5 phi1 3.5 avdd 4.5 phi1b 5.5 out 6.5}
+    p {gate 9.5 top 10.5 phi1 11.5 avdd 12.5 bot 13.5 avss 14.5 ctl 15.5}
 }
 set channel n
 
@@ -544,6 +546,21 @@ proc hookup {net point} {
     global taps channel
     drop $point [track $net]
     dict lappend taps "$channel $net" [lindex $point 0]
+}
+
+# As mos_on, but the gate is carried on metal2 to a riser beside the anchor terminal (E, O or G)
+# at the offset given, so that a quiet drain does not run beside its own gate's riser.
+proc mos_jog {name x y nets jog {gateside top} {tie E}} {
+    set m [mos $name $x $y $gateside $tie]
+    lassign $jog anchor offset
+    lassign [dict get $m G] gx gy
+    set jx [expr {[lindex [dict get $m $anchor] 0] + $offset}]
+    wire m2 0.3 $gx $gy $jx $gy
+    stack $jx $gy 2 3
+    dict set m G [list $jx $gy]
+    foreach key [lrange {E O G T} 0 [llength $nets]-1] net $nets {
+        hookup $net [dict get $m $key]
+    }
 }
 
 proc well_box {names centres y grow} {
@@ -590,8 +607,10 @@ proc bootstrap {sign inport} {
     mos_on mdm [lindex $xout 0] $ny {out out dummy}
     mos_on ms1 [lindex $xbot 0] $ny {in out gate bot} top apart
     mos_on min [lindex $xbot 1] $ny {bot in gate}
-    mos_on mch [lindex $xbot 2] $ny {bot ctl gate}
-    mos_on mck [lindex $xbot 3] $ny {bot ctl phi1}
+    # ctl risers keep clear of gate and phi1, whose edges lift ctl above avdd at a track start:
+    # MCH's gate joins MIN's riser, and MCK's phi1 rises 3.9 um beyond its ctl riser.
+    mos_jog mch [lindex $xbot 2] $ny {bot ctl gate} [list G [expr {[lindex $xbot 1] - [lindex $xbot 2]}]]
+    mos_jog mck [lindex $xbot 3] $ny {bot ctl phi1} {O 3.9}
     mos_on mdc [lindex $xmid 0] $ny {mid gate avdd}
     mos_on mds [lindex $xsub 0] $ny {avss mid delayed}
     mos_on mbp [lindex $xsub 1] $ny {avss bot phi1b}
@@ -620,21 +639,52 @@ proc bootstrap {sign inport} {
         hookup avss [list [expr {$rx-1.5}] $ringy]
     }
 
-    # Upper row: the boost capacitor over S1, then the PMOS (MTG and MRC on the top well, MCP
-    # and MCU on avdd, every well 18 um clear of the deep n-wells), then the bottom-plate capacitor.
+    # Upper row: the bottom-plate capacitor, the boost capacitor over S1, then the PMOS (MTG and
+    # MRC on the top well, MCP and MCU on avdd, every well 18 um clear of the deep n-wells) and
+    # RMCU, which feeds MCU's gate from phi1.
     set channel p
     lassign [bbox cb metal3] a b c d
     set cbx [expr {62.0 - $a}]
     place cb $cbx $py
-    lassign [chain {mtg mrc mcp mcu} [expr {$cbx + $c + 2.0}] 1.6 nwell] xp end
-    mos_on mtg [lindex $xp 0] $py {top gate ctl} bottom
-    mos_on mrc [lindex $xp 1] $py {top avdd gate} bottom
-    mos_on mcp [lindex $xp 2] $py {avdd ctl gate} bottom
-    mos_on mcu [lindex $xp 3] $py {avdd ctl phi1} bottom
-
     lassign [bbox cbot metal3] a2 b2 c2 d2
-    set cbot_x [expr {$end + 2.0 - $a2}]
+    set cbot_x [expr {62.0 - 2.0 - $c2}]
     place cbot $cbot_x $py
+    # The same for ctl here: MTG's ctl riser goes left of its top riser and MCP's gate rises
+    # between two avdd risers.
+    lassign [chain {mtg mrc} [expr {$cbx + $c + 2.0}] 1.6 nwell] xp end
+    lassign [chain {mcp mcu} [expr {$end + 0.6}] 1.6 nwell] xq end
+    mos_jog mtg [lindex $xp 0] $py {top gate ctl} {E -1.0} bottom
+    mos_on mrc [lindex $xp 1] $py {top avdd gate} bottom
+    mos_jog mcp [lindex $xq 0] $py {avdd ctl gate} {E -1.035} bottom
+    set mu [mos mcu [lindex $xq 1] $py bottom]
+    hookup avdd [dict get $mu E]
+    hookup ctl [dict get $mu O]
+
+    # RMCU stands upright beside MCU: its lower head drops to phi1, its upper head takes MCU's
+    # gate over a metal3 riser 1.2 um clear of MCU's ctl riser, and its ring goes to avss.
+    lassign [chain {rmcu} [expr {$end + 1.6}] 1.6 pwell] xr end
+    set rx [lindex $xr 0]
+    lassign [bbox rmcu pwell] a3 b3 c3 d3
+    set ry [expr {16.0 - $b3}]
+    place rmcu $rx $ry
+    lassign [bbox rmcu xpolycontact] a3 b3 c3 d3
+    set head [expr {$ry + $d3 - 0.3}]
+    set foot [expr {$ry + $b3 + 0.3}]
+    lassign [dict get $mu G] gx gy
+    set jx [expr {[lindex [dict get $mu O] 0] + 1.2}]
+    wire m2 0.3 $gx $gy $jx $gy
+    stack $jx $gy 2 3
+    wire m3 0.4 $jx $gy $jx $head
+    wire m3 0.4 $jx $head $rx $head
+    stack $rx $head 1 3
+    stack $rx $foot 1 3
+    hookup phi1 [list $rx $foot]
+    set ring [lindex [lsort -real -index 0 [dict get $pin(rmcu) psubdiffcont]] end]
+    set ringx [expr {$rx + ([lindex $ring 0]+[lindex $ring 2])/2.}]
+    stack $ringx $foot 0 2
+    wire m2 0.35 $ringx $foot [expr {$rx+1.5}] $foot
+    stack [expr {$rx+1.5}] $foot 2 3
+    hookup avss [list [expr {$rx+1.5}] $foot]
 
     # Top plates leave through metal5 and land on metal3 clear of the capacitor.
     foreach cell {cb cbot} cx [list $cbx $cbot_x] net {top bot} bottom [list $b $b2] {
@@ -655,7 +705,7 @@ proc bootstrap {sign inport} {
     set xmax 0
     dict for {key xs} $taps { foreach x $xs { set xmax [expr {max($xmax,$x)}] } }
     set joint [expr {$xmax + 1.5}]
-    foreach net {gate avdd ctl avss phi1 bot} {
+    foreach net {gate avdd phi1 avss bot ctl} {
         set yn [dict get [dict get $tracks n] $net]
         set yp [dict get [dict get $tracks p] $net]
         wire m3 0.4 $joint $yn $joint $yp

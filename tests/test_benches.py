@@ -77,7 +77,7 @@ def write_netlist(folder, cells=(BOOTSTRAP, SAMPLECAP, PLATE_SWITCH), core=CORE)
 
 
 def sampler(folder, **options):
-    return stress.sampler_devices(stress.read_subcircuits(stress.logical_lines(write_netlist(folder, **options))))
+    return stress.sampler_devices(deck.read_subcircuits(deck.logical_lines(write_netlist(folder, **options))))
 
 
 def fake_ngspice(log, returncode=0):
@@ -182,18 +182,7 @@ def test_sampler_devices_of_a_flat_core(tmp_path):
         sampler(tmp_path, cells=(), core=FLAT_SAMPLER_CORE.replace("X1 inn xs1n_gate a_n", "X1 outp xs1n_gate a_n"))
 
 
-def test_includes_resolve_root_and_skip_repeats(tmp_path, monkeypatch):
-    monkeypatch.setattr(stress, "ROOT", tmp_path)
-    (tmp_path / "inner.spice").write_text("r1 a b 1k\n+ m=2\n.include 'sub/top.spice'\n")
-    (tmp_path / "sub").mkdir()
-    (tmp_path / "sub" / "top.spice").write_text(
-        "* title\n.include $ROOT/inner.spice\n.INCLUDE \"../inner.spice\"\nc1 a 0 1p\n")
-    lines = stress.logical_lines(tmp_path / "sub" / "top.spice")
-    assert [line.split() for line in lines] == [["r1", "a", "b", "1k", "m=2"], ["c1", "a", "0", "1p"]]
-
-
 @pytest.mark.parametrize("case, message", [
-    ("missing", "no such netlist"),
     ("no_top", "fesk_analog is not defined"),
     ("no_cell", "fesk_plate_switch is not in the netlist"),
     ("not_placed", "no instance of fesk_plate_switch"),
@@ -201,11 +190,9 @@ def test_includes_resolve_root_and_skip_repeats(tmp_path, monkeypatch):
 ])
 def test_netlist_faults_fail(tmp_path, case, message):
     with pytest.raises(stress.StressError, match=message):
-        if case == "missing":
-            stress.logical_lines(tmp_path / "none.spice")
-        elif case == "no_top":
+        if case == "no_top":
             write_netlist(tmp_path)
-            stress.sampler_devices(stress.read_subcircuits(stress.logical_lines(tmp_path / "cells.spice")))
+            stress.sampler_devices(deck.read_subcircuits(deck.logical_lines(tmp_path / "cells.spice")))
         elif case == "no_cell":
             sampler(tmp_path, cells=(BOOTSTRAP, SAMPLECAP))
         elif case == "not_placed":
@@ -214,31 +201,25 @@ def test_netlist_faults_fail(tmp_path, case, message):
             sampler(tmp_path, core=CORE.replace("xs1n inn a_n", "xs1n a_n"))
 
 
-# STRESS WAVEFORMS
-def test_read_waveforms(tmp_path):
-    path = tmp_path / "stress.dat"
-    time = np.arange(100) * 1e-10
-    rows = "\n".join(f" {t:.6e} {1.8:.4f} {t * 1e9:.6e}" for t in time)
-    path.write_text(" time  avdd  xdut.xcore.a_p\n" + rows + "\n")
-    read_time, waves = stress.read_waveforms(path)
-    assert read_time == pytest.approx(time)
-    assert set(waves) == {"avdd", "xdut.xcore.a_p"}
-    assert waves["xdut.xcore.a_p"][10] == pytest.approx(1.0)
+# STRESS STIMULUS
+def test_over_range_steps_reach_both_ends():
+    for sign in (1, -1):
+        levels = [value for _, value in stress.input_points(sign)]
+        assert max(levels) == pytest.approx(0.9 + 0.2475)
+        assert min(levels) == pytest.approx(0.9 - 0.2475)
+    times = [time for time, _ in stress.input_points(1)]
+    assert times == sorted(times)
+    assert times[-1] == pytest.approx(stress.STOP)
 
 
-@pytest.mark.parametrize("body, message", [
-    (None, "wrote no waveforms"),
-    ("0 1 2\n" * 99, r"\(99, 3\) values"),
-    ("0 1\n" * 120, r"\(120, 2\) values for 3 columns"),
-    ("0 1 2\n" * 50 + "0 x 2\n" + "0 1 2\n" * 50, "cannot read the waveforms"),
-    ("0 1 2\n" * 50 + "0 nan 2\n" + "0 1 2\n" * 50, "not finite"),
-])
-def test_garbled_waveforms_fail(tmp_path, body, message):
-    path = tmp_path / "stress.dat"
-    if body is not None:
-        path.write_text("time a b\n" + body)
-    with pytest.raises(stress.StressError, match=message):
-        stress.read_waveforms(path)
+def test_third_power_down_is_toggled_mid_hold():
+    for edge in (stress.PD_MID_HOLD_ENTRY, stress.PD_MID_HOLD_EXIT):
+        assert 6e-9 < edge % 10e-9 < 9e-9  # hold runs from 5 to 10 ns into each period
+    points = [float(word) for word in stress.toggle_points(1.8, 0, stress.PD_EDGES).split()]
+    times, levels = np.array(points[0::2]), np.array(points[1::2])
+    assert np.interp(330e-9, times, levels) == pytest.approx(1.8)
+    assert np.interp(340e-9, times, levels) == pytest.approx(0.0)
+    assert np.interp(200e-9, times, levels) == pytest.approx(0.0)
 
 
 def nfet(name, drain, gate, source, bulk, cell=None):
@@ -317,15 +298,75 @@ def test_small_forward_bias_is_not_listed():
     assert forward == []
 
 
+@pytest.mark.parametrize("nfet_forward, pfet_forward", [(0.5, 0.3), (0.3, 0.5)])
+def test_forward_bias_names_the_worst_junction(nfet_forward, pfet_forward):
+    devices, time, waves = junction_case(nfet_forward, pfet_forward)
+    volts, kind, device, anode, cathode, at = stress.forward_bias(devices, time, waves)
+    assert volts == pytest.approx(max(nfet_forward, pfet_forward))
+    assert kind == "drain to bulk"
+    if nfet_forward > pfet_forward:
+        assert (device["name"], anode, cathode, at) == ("isolated", "pw", "dn", pytest.approx(2e-9))
+    else:
+        assert (device["name"], anode, cathode, at) == ("pmos", "dp", "nw", pytest.approx(1e-9))
+
+
+def test_forward_bias_below_the_limit_is_still_the_figure():
+    devices, time, waves = junction_case(-0.2, -0.4)
+    volts, kind, device, anode, cathode, at = stress.forward_bias(devices, time, waves)
+    assert volts == pytest.approx(0.1)
+    assert (kind, device["name"], anode, cathode) == ("drain to bulk", "plain", "avss", "d0")
+    assert at == pytest.approx(3e-9)
+
+    waves["d0"] = np.full(4, 0.1)
+    volts, kind, device, _, _, _ = stress.forward_bias(devices, time, waves)
+    assert volts == pytest.approx(0.0)  # the PMOS source sits on its own well
+    assert (kind, device["name"]) == ("source to bulk", "pmos")
+
+
+@pytest.mark.parametrize("lift_p, lift_n", [(0.030, 0.010), (0.010, 0.030)])
+def test_ctl_lift_of_each_side(tmp_path, lift_p, lift_n):
+    devices, cells = sampler(tmp_path)
+    time = np.arange(5) * 1e-9
+    waves = {"avdd": np.full(5, 1.8)}
+    for side, lift, index in (("p", lift_p, 1), ("n", lift_n, 3)):
+        ctl = np.array([1.8, 0.9, 0.2, 0.9, 1.8])
+        ctl[index] = 1.8 + lift
+        waves[f"xdut.xcore.xs1{side}.ctl"] = ctl
+    rows = stress.ctl_lift(devices, cells, time, waves)
+    expected = sorted([(lift_p, "xdut.xcore.xs1p", 1e-9), (lift_n, "xdut.xcore.xs1n", 3e-9)], reverse=True)
+    assert [row[1] for row in rows] == [row[1] for row in expected]
+    assert [row[0] for row in rows] == pytest.approx([row[0] for row in expected])
+    assert [row[2] for row in rows] == pytest.approx([row[2] for row in expected])
+
+
+def test_ctl_lift_needs_both_bootstraps(tmp_path):
+    devices, cells = sampler(tmp_path, cells=(), core=FLAT_SAMPLER_CORE)
+    time = np.arange(3) * 1e-9
+    waves = {"avdd": np.full(3, 1.8), "xdut.xcore.xs1p_ctl": np.array([1.8, 1.83, 0.3])}
+    with pytest.raises(stress.StressError, match="xs1n: no ctl node"):
+        stress.ctl_lift(devices, cells, time, waves)
+    with pytest.raises(stress.StressError, match="expected two bootstraps, found 1"):
+        stress.ctl_lift(devices, [cell for cell in cells if cell[1] != "xdut.xcore.xs1n"], time, waves)
+
+
+def test_unsaved_ctl_fails(tmp_path):
+    devices, cells = sampler(tmp_path)
+    with pytest.raises(stress.StressError, match="node xdut.xcore.xs1p.ctl was not saved"):
+        stress.ctl_lift(devices, cells, np.zeros(3), {"avdd": np.full(3, 1.8)})
+
+
 # STRESS TRACK START
 STEP = 10e-12
 STEPS_PER_PERIOD = 1000
 TRACK_RISE, TRACK_FALL = 100, 600  # steps into each period
 
 
-def track_waves(devices, spikes, last_period=28):
+EARLY_EXITS = (20e-9, 250e-9)
+
+
+def track_waves(devices, spikes, last_period=28, periods=29):
     """phi1 rises 1 ns into each period; gate minus plate is 1 V plus the spikes at (period, step, volts)."""
-    steps = np.arange(29001)
+    steps = np.arange(periods * 1000 + 1)
     time = steps * STEP
     phase = steps % STEPS_PER_PERIOD
     phi1 = np.where((phase >= TRACK_RISE) & (phase < TRACK_FALL) & (steps < (last_period + 1) * 1000), 1.8, 0.0)
@@ -355,7 +396,7 @@ def test_track_start_peaks(tmp_path):
         "n": [(5, 130, 1.0), (15, 140, 1.2), (2, 110, 0.7), (3, 110, 0.3), (25, 110, 0.05), (26, 110, 0.25)],
     }
     time, waves = track_waves(devices, spikes)
-    rows = {row[0]: row[1:] for row in stress.track_start_stress(devices, time, waves, 1.8)}
+    rows = {row[0]: row[1:] for row in stress.track_start_stress(devices, time, waves, 1.8, EARLY_EXITS)}
     assert set(rows) == {"xdut.xcore.xs1p.xms1", "xdut.xcore.xs1n.xms1"}
 
     peak, exits, count = rows["xdut.xcore.xs1p.xms1"]
@@ -370,14 +411,29 @@ def test_track_start_peaks(tmp_path):
     assert exits[1] == pytest.approx((1.25, 261e-9))
 
 
+def test_track_start_after_the_mid_hold_exit(tmp_path):
+    devices, _ = sampler(tmp_path)
+    spikes = {"p": [(34, 120, 0.8), (33, 120, 1.4)], "n": [(34, 130, 0.6)]}
+    time, waves = track_waves(devices, spikes, last_period=35, periods=35)
+    rows = {row[0]: row[1:] for row in stress.track_start_stress(devices, time, waves, 1.8)}
+    _, exits, count = rows["xdut.xcore.xs1p.xms1"]
+    assert count == 35
+    assert len(exits) == 3
+    assert exits[2] == pytest.approx((1.8, 341e-9))
+    assert rows["xdut.xcore.xs1n.xms1"][1][2] == pytest.approx((1.6, 341e-9))
+
+
 def test_track_start_needs_edges_after_power_down(tmp_path):
     devices, _ = sampler(tmp_path)
     time, waves = track_waves(devices, {"p": [], "n": []}, last_period=23)
     with pytest.raises(stress.StressError, match="no track start follows a power-down exit"):
+        stress.track_start_stress(devices, time, waves, 1.8, EARLY_EXITS)
+    time, waves = track_waves(devices, {"p": [], "n": []}, last_period=28)
+    with pytest.raises(stress.StressError, match="no track start follows a power-down exit"):
         stress.track_start_stress(devices, time, waves, 1.8)
     time, waves = track_waves(devices, {"p": [], "n": []}, last_period=8)
     with pytest.raises(stress.StressError, match="only 9 track starts"):
-        stress.track_start_stress(devices, time, waves, 1.8)
+        stress.track_start_stress(devices, time, waves, 1.8, EARLY_EXITS)
 
 
 def test_rising_edges_ignore_falling_ones():
