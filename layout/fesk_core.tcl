@@ -266,7 +266,7 @@ load fesk_sampler
 # Generator widths are per finger: W/nf of the schematic.
 device ms1 sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
 device mdm sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8}
-device min sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 nf 1}
+device min sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1}
 device mck sky130_fd_pr__nfet_01v8 {w 0.6 l 0.15 nf 1}
 device mch sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1}
 device mbp sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1}
@@ -279,7 +279,7 @@ device mcu sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1}
 device rdm sky130_fd_pr__res_high_po_0p35 {w 0.35 l 2}
 device rds sky130_fd_pr__res_high_po_0p35 {w 0.35 l 17}
 device rmcu sky130_fd_pr__res_high_po_0p35 {w 0.35 l 15}
-device cb sky130_fd_pr__cap_mim_m3_1 {w 15 l 15}
+device cb sky130_fd_pr__cap_mim_m3_1 {w 16 l 16}
 device cbot sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}
 device unit sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
 device s2 sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 4}

@@ -59,16 +59,16 @@ C {lab_pin.sym} 1600 -330 0 0 {name=l70 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1600 -270 0 0 {name=l71 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1580 -300 0 1 {name=l72 sig_type=std_logic lab=avss}
 T {about 2 kohm, 150 ps with the dummy gate. Keeps steps of out off phi1b, and lets S1 close before the dummy lets go of its charge at track start. 8 kohm moved the hold step and cost 8 dB of SINAD} 1640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CB model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 400 -270 0 0 {name=l10 sig_type=std_logic lab=bot}
-T {boost capacitor 460 fF. 15 um rather than 14 um keeps top within 0.2 V of avdd at the first track after pd exit with margin, and raises the gate drive by about 4 %} 440 -320 0 0 0.2 0.2 {}
+T {boost capacitor 520 fF. 16 um rather than 14 um, because the gate draws its charge from CB before MIN lifts bot at a track start, and with 400 fF top sagged 0.2 V below avdd at ss_cold. Raises the gate drive a little} 440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CBOT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l11 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 800 -270 0 0 {name=l12 sig_type=std_logic lab=avss}
 T {200 fF on bot, keeps bot within 25 mV of avss at track start, so MCK stays under 1.95 V} 840 -320 0 0 0.2 0.2 {}
 T {TRACK PATH} -40 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIN
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIN
 W=4
 L=0.15
 nf=1
@@ -79,14 +79,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 0 0 1 {name=l14 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=bot}
-T {puts vin on the boost bottom plate, well on bot so gate-bulk is the boost only. Low Vt, so bot leaves avss sooner at a track start and top sags less while the gate draws its charge from CB. Kept at 4 um, because a wider MIN loads the gate and cost SFDR at ss_hot} 60 -20 0 0 0.2 0.2 {}
+T {puts vin on the boost bottom plate, well on bot so gate-bulk is the boost only} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MTG
 W=10
 L=0.35
