@@ -96,6 +96,104 @@ ff_m20_1v9_high. The least junction margin is MRC's avdd side at a track start, 
 were run from a scratch copy of ``sweeps/crossed.toml`` that simulates the extracted core;
 the sweep itself now does so too.
 
+- **ctl lifted above avdd at a track start.** With the over-range case in ``stress`` (the
+  input 10 % over full scale, a power-down entered and left mid-hold), the figure was 1.8453 V
+  at tt, 1.7449 V at ss_cold, 1.7472 V at fs_cold, 1.7450 V at ss_hot, 1.9400 V at ff_hot,
+  1.9495 V at fs_m20_1v9_high and 1.9402 V at ff_85_1v9_high, each time ctl against S1's gate
+  or bot with ctl 43 to 52 mV above avdd (``stress`` of 3ca4fe5 on the circuit of 483c243).
+  The over-range case changed none of these figures. In hold ctl sits at avdd while the gate is
+  at avss, so the figure cannot fall below AVDD, and the target is AVDD + 20 mV.
+
+  Most of the lift came from the drawn wiring. With the extracted 2.8 fF from phi1 to ctl set to
+  zero, the lift at ff_hot fell from 42 to 15 mV, because the ctl risers of MCK and MCU ran
+  0.7 um beside their own phi1 gate risers for about 10 um each. The rest is MCU's own channel
+  charge, which phi1 pushes onto ctl before MCK conducts. These attempts were dropped (the
+  stress deck cut to 42 ns and rerun on hand-edited copies of the extraction, so they are not
+  sign-off figures):
+
+  - MCU at 1 and 4 um gave 42 and 40 mV against 42 mV at ff_hot. At 1 um top fell 0.29 V
+    below avdd at hold entry, because MTG turned off later.
+  - A capacitor of 2 to 6 fF from phi1b onto ctl gave 35 to 28 mV. phi1b falls after phi1 has
+    risen and first kicks up, so it cannot cancel the edge.
+  - MCP at 4 um gave 27 mV, but it then fights MCK at a track start, and S1 was forward-biased
+    by 0.41 V at ff_hot.
+  - MCK at 1.2 um left the lift as it was and let top sag 0.25 V at ff_hot.
+  - 20 and 40 fF from ctl to avss, with MCU at 3 and 4 um to keep the hold entry, gave 23 and
+    21 mV at ff_hot, and S1's gate fell 27 mV below avss at ss_cold because MTG turned on later.
+  - The layout change below alone gave 26 to 29 mV. ctl also lost the 2.4 fF it had to the
+    dummy node, which falls at a track start. Taking ctl across to the upper channel on MCK's
+    riser, to drop its long tracks, cut ctl to 15 fF and raised the lift to 29 to 34 mV.
+
+  We made two changes. In the drawn bootstrap no ctl riser runs beside a phi1 or gate riser
+  any more. MCK's phi1 and MCP's gate are carried on metal2 to risers of their own, MCH's gate
+  joins MIN's riser, MTG's ctl riser sits outside its top riser, and ctl takes the outer track
+  of each channel and the outer column where they join. This leaves 0.65 fF from phi1 to ctl
+  and 0.92 fF from the gate to ctl, against 2.8 and 4.1 fF. MCU's gate is fed from phi1
+  through RMCU (high_po, 0.35 by 15 um, 15.9 kohm at tt), so MCK already holds ctl when MCU
+  lets go. The lift is now 9.7 to 11.5 mV at every locked corner and both crossings (table
+  below).
+- **Recharge PMOS forward-biased at the first track after pd exit.** MRC's avdd side was
+  forward-biased by 0.2002 V at ss_cold in the same run. The gate draws its charge from top
+  through MTG before MIN lifts bot, which happens only once the gate is a threshold above the
+  input, and MRC turns off as the gate rises. CB is now 16 um square (520 fF against 400 fF),
+  which gives 0.1696 V at ss_cold and at most 0.1570 V at the other locked corners (``stress``
+  at af90bb4). The gate drive late in a track rises from 0.77 to 0.82 of avdd at ss_hot and
+  from 0.73 to 0.78 at ff_hot. Dropped on the way:
+
+  - MIN on nfet_01v8_lvt, with CB at 15 um, gave 0.1632 V at ss_cold, but SINAD at ss_hot fell
+    to 57.80 dB, against 57.86 dB with the regular MIN (``function`` at ss_hot at 3ca4fe5, and
+    its deck rerun on the extraction with the regular MIN). At 5 um the low-Vt MIN loaded the
+    gate and cost 0.2 dB of SFDR at ss_hot.
+  - MRC at 24 um gave 0.196 V at ss_cold and loads the gate as well.
+  - MCK at 0.42 um gave 0.14 V, but S1's gate fell 29 mV below avss at ss_cold.
+
+  ``function`` at ss_hot gives 58.03 dB SINAD (57.82 dB before), ``sfdr`` at ss_hot 60.41 dBc
+  (59.78 dBc), and ``settling`` at fs_cold 1.257 mV (1.317 mV), all at af90bb4 against
+  483c243.
+- **S1's gate below avss at a track start (open).** The bootstrap's own worst pair is now MRC's
+  top against S1's gate at a track start, 36.0 mV above avdd at ss_cold, 27.2 mV at ss_hot and
+  26.1 mV at tt (``stress`` at af90bb4, pairs on the clock lines left out). The gate floats
+  between MDS turning off and MTG turning on. A's step at the start of a track (0.25 V at
+  ss_cold) pulls it 23 mV below avss through S1's overlap, and bot, charged from ctl through
+  MCK, lifts top 12 mV above avdd. Tried and dropped (scratch reruns as above):
+
+  - RDS at 30 um (31 kohm) kept the gate within 10 mV of avss, but SINAD at ss_hot fell to
+    56.96 dB, because the gate rise starts later. A diode from phi1b onto delayed, which keeps
+    the hold entry as fast as before, gave 56.91 dB, so the loss is at the track start.
+  - A small NMOS from the gate to bot, switched by ctl, held the gate within 14 mV, but its
+    drain was forward-biased by 0.35 V at hold entry, when the gate falls below bot.
+  - MCK at 0.8 um gave 20 mV below avss and let top sag 0.18 V at ss_cold.
+- **Clock lines above avdd (open).** With ctl fixed, the figure is set by the clock
+  generator's outputs. phi3 rises 42 mV above avdd at ss_cold (S3's NMOS gate against avss),
+  phi1b 44 mV at fs_m20_1v9_high (MBP), phi2 38 mV at ff_hot after pd exit (S2), and phi3b
+  falls 32 mV below avss at ss_cold (S3's PMOS gate against avdd). Each kick comes just before
+  its line switches, from the channel charge of the output stage's PMOS (or NMOS) as its input
+  starts to move. After pd exit B and VCMI also rise through S2's channel into phi2, which the
+  stage's 6 um PMOS holds. Scratch reruns at ss_cold changed phi3's kick from 39 mV to 37 mV
+  with the predrivers halved, to 48 mV with the output stages doubled (the kick scales with the
+  PMOS), to 27 mV with 30 fF more on phi3, and to 34 mV with low-Vt output NMOS. 20 mV needs
+  output stages that switch make-before-break, or slower edges on every clock line, which
+  changes the clock generator's timing, so it is left open.
+
+The stress figure with the over-range case, before (``stress`` of 3ca4fe5 on the circuit of
+483c243) and after (``stress`` at af90bb4). After the change every figure is set by a clock
+line (S3's NMOS gate on phi3, MBP on phi1b or S2 on phi2).
+
+===============  =================  =================  =================
+Corner           Stress             ctl above avdd     Forward bias
+===============  =================  =================  =================
+tt               1.8453 / 1.8354 V  47.8 / 11.5 mV     0.1882 / 0.1570 V
+ss_cold          1.7449 / 1.7420 V  46.6 / 10.7 mV     0.2002 / 0.1696 V
+fs_cold          1.7472 / 1.7415 V  50.3 / 10.8 mV     0.1724 / 0.1454 V
+ss_hot           1.7450 / 1.7379 V  46.7 / 11.5 mV     0.1644 / 0.1426 V
+ff_hot           1.9400 / 1.9378 V  43.4 / 10.5 mV     0.1701 / 0.1471 V
+fs_m20_1v9_high  1.9495 / 1.9442 V  52.2 / 11.1 mV     0.1762 / 0.1468 V
+ff_85_1v9_high   1.9402 / 1.9358 V  43.6 / 9.7 mV      0.1585 / 0.1386 V
+===============  =================  =================  =================
+
+The stress run is now 0.345 us long instead of 0.29 us, and took 64 to 87 s of CPU at the
+locked corners (96 and 100 s at the two crossings) at af90bb4, with other runs on the machine.
+
 Follower, trim DAC and bias
 ---------------------------
 

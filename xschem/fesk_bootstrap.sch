@@ -62,7 +62,7 @@ T {about 2 kohm, 150 ps with the dummy gate. Keeps steps of out off phi1b, and l
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 400 -270 0 0 {name=l10 sig_type=std_logic lab=bot}
-T {boost capacitor 520 fF. 16 um rather than 14 um, because the gate draws its charge from CB before MIN lifts bot at a track start, and with 400 fF top sagged 0.2 V below avdd at ss_cold. Raises the gate drive a little} 440 -320 0 0 0.2 0.2 {}
+T {boost capacitor 520 fF. 16 um rather than 14 um, because the gate draws its charge from CB before MIN lifts bot at a track start, and with 400 fF top sagged 0.2 V below avdd at ss_cold. The gate drive rises from 0.77 to 0.82 of avdd at ss_hot} 440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CBOT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l11 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 800 -270 0 0 {name=l12 sig_type=std_logic lab=avss}
