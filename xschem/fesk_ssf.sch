@@ -89,22 +89,22 @@ C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
 T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=1005.8
+L=1357.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, 16 folds of RSA's leg, shift = 0.53 Vgs(MD). The legs total about 2 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.53 Vgs(MD). The legs total about 2.8 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
 T {carries the held step of x onto g at once, the legs settle the rest} 640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CC model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=p22 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 330 0 0 {name=p23 sig_type=std_logic lab=avss}
-T {3.2 pF, dominant pole at x} 840 280 0 0 0.2 0.2 {}
+T {4.2 pF, dominant pole at x. Larger than the loop alone needs, because the held output of the fast hot corners settled slowly with less} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2
 W=12
 L=0.5
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
 T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=879.53
+L=1187.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -155,14 +155,14 @@ C {lab_pin.sym} 1180 0 0 1 {name=p34 sig_type=std_logic lab=avss}
 T {upper leg, 14 folds of RSH's leg, under 0.5 uA of the 10 uA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RZ
 W=2
-L=8.6
+L=6.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 270 0 0 {name=p35 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1000 330 0 0 {name=p36 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 980 300 0 1 {name=p37 sig_type=std_logic lab=avss}
-T {1.6 kohm zero with CC, damps the held step without a faster x pole} 1040 280 0 0 0.2 0.2 {}
+T {1.2 kohm zero with CC, damps the held step without a faster x pole} 1040 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD
 W=2
 L=17
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1200 270 0 0 {name=p38 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1200 330 0 0 {name=p39 sig_type=std_logic lab=damp}
 C {lab_pin.sym} 1180 300 0 1 {name=p40 sig_type=std_logic lab=avss}
 T {3.2 kohm, lowers the x impedance above 60 MHz so the held step does not ring} 1240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CD model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=p41 sig_type=std_logic lab=damp}
 C {lab_pin.sym} 1400 330 0 0 {name=p42 sig_type=std_logic lab=avss}
-T {0.29 pF, blocks DC through RD. With the larger M2, 0.8 pF left a slow tail at ss_hot} 1440 280 0 0 0.2 0.2 {}
+T {0.36 pF, blocks DC through RD. With the larger M2, 0.8 pF left a slow tail at ss_hot} 1440 280 0 0 0.2 0.2 {}
