@@ -6,8 +6,12 @@ requirements and the plan. They worked concrete cases by hand and reported fault
 they could show. A second reading of the plan added two cases (S1 and S2 below). The
 first circuit was then read as netlists and waveforms, with extra runs at corners outside
 the locked set (F1 to F5), and the plan changed after that reading was read once more
-(G1 to G5). The plan was fixed where a case held, and every case keeps the test or run that
-covers it. "Not yet run" means that no run covers the case yet.
+(G1 to G5). The drawn core with the model, the logic and the datasheet was read as
+netlists, operating points and waveforms, with runs at corners outside the locked set
+(H1 to H6), and the plan for the drawn macro was read after that (K1 to K6). The plan was
+fixed where a case held, and every case keeps the test or run that covers it. "Not built
+yet" means that the part the case needs is not drawn or written yet, and the case stays in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +202,100 @@ covers it. "Not yet run" means that no run covers the case yet.
        samples at the worst crossing.
      - Project row ``sfdr_mismatch``, and mismatch samples of sfdr at the worst crossing
        in ``make crossed``.
+   * - H1
+     - high
+     - In track at code 32, MSH, the shift's current source, kept 72 mV of Vsd against a Vdsat
+       of 200 mV at ss_hot and gave 4.9 of its 10 uA, because its drain sat at X + Vgs(MD),
+       about 1.6 V. The shift fell, X climbed from 0.48 V to 0.62 V and took the bottom of
+       M1's window.
+     - MD is 1/1 um, near threshold, and matched legs divide its Vgs by 0.53, so H sits
+       about 0.85 V above X. M2 is 12 um, and a trim DAC unit that is off dumps into its
+       follower's output, so M2's current, and with it X, does not move with the code.
+     - Project rows ``window_margin`` (at least 50 mV) and ``source_margin`` (at least
+       100 mV) of the ``window`` bench at every locked corner, the ``window`` bench at
+       every crossing in ``make crossed``, and the operating points in the design notes,
+       Shift source headroom.
+   * - H2
+     - medium
+     - phi1 lifted ctl 40 to 45 mV above avdd through MCU, which set the stress figure at
+       1.940 V at ff_hot and 1.9495 V at fs, -20 C, 1.9 V, high.
+     - ctl's wiring kept clear of phi1 and of the gate, and MCU's gate fed through RMCU.
+       ctl now rises at most 11.5 mV above avdd. The clock generator's outputs still kick
+       phi1b, phi2 and phi3 35 to 44 mV past the rails, so the AVDD + 20 mV target is not
+       met and stays pending.
+     - ``stress`` at every locked corner with the input 10% over full scale and a
+       power-down mid-hold, printing ``ctl_lift_mv`` and ``above_avdd_mv``, and at every
+       crossing in ``make crossed``.
+   * - H3
+     - medium
+     - MRC's drain junction was 0.2004 V forward at ss_cold at the first track after
+       power-down exit, and no row judged it.
+     - The boost capacitor grew from 14 to 16 um square. The stress bench prints
+       ``forward_bias_v`` and names the junction.
+     - Project row ``forward_bias`` (at most 0.2 V) at every locked corner, and the same
+       figure at every crossing in ``make crossed``.
+   * - H4
+     - low
+     - The noise bench added the kT/C of a fixed 1 pF, not the extracted Cs, and did not
+       refer it through the held gain of about 0.88.
+     - The bench takes Cs from the netlist it simulates (the MIM and the wiring between the
+       same A and B) and refers the charge sampled on B to the output through the held gain
+       that it measures.
+     - ``noise`` at tt (it prints Cs, the held gain and the kT/C term), and at the hot,
+       low-capacitance crossing ff_85_1v9_low in ``make crossed``.
+   * - H5
+     - high
+     - At fs, 85 C, 1.7 V, low, SFDR was 54.7 dBc (52.2 dBc 0.7 dB closer to full scale),
+       one of four mismatch samples gave 53.8 dBc, and settling was 2.25 mV.
+     - The window fix of H1. The crossings carry a 56 dBc SFDR target, with 8 fixed-seed
+       mismatch samples at the worst crossing.
+     - ``make crossed``, with 8 mismatch samples of ``sfdr`` at fs_85_1v7_low.
+   * - H6
+     - low
+     - The VCMI replica is not a scaled copy of M1 (2.14 against 2.60 uA/um, L 0.5 against
+       0.65 um), so VCMI spans 0.41 to 0.92 V and the lowest held B was 0.11 V at ss_cold.
+     - The replica is kept, and the window bench judges the held B against the window as
+       simulated, VCMI's actual level included. VCMI came down 35 mV, because the window is
+       narrowest at 85 C and 1.7 V and its top had the least room there.
+     - ``window`` prints ``vcmi_error_mv`` at every locked corner and crossing, and its
+       margin rows hold with VCMI where it is.
+   * - K1
+     - high
+     - Once the bias is simulated from its layout, the two circuit faults that patch
+       ``xschem/fesk_bias.sch`` reach nothing that is simulated.
+     - Both faults move into the bias leaf's layout script, with a build that redraws,
+       extracts and merges the macro.
+     - Not built yet: the macro is not drawn.
+   * - K2
+     - medium
+     - A stress target of 1.90 V cannot hold at 1.9 V, because in hold ctl sits at avdd
+       while S1's gate sits at avss.
+     - The target is AVDD + 20 mV, with the 1.95 V limit kept and ctl's lift printed on
+       its own.
+     - ``stress`` at every crossing in ``make crossed``, with ``ctl_lift_mv``.
+   * - K3
+     - medium
+     - A 100 mV bound on the trim DAC's cascoded cell cannot be met by moving X.
+     - The DAC's units sit on their own bias at a third of vbn's current density, with no
+       cascode, so each keeps its margin by the DAC's own sizing.
+     - ``window`` prints ``dac_margin_mv`` at every locked corner and crossing, against
+       50 mV.
+   * - K4
+     - medium
+     - A 1% band of incremental gain admits follower HD3 of -61.6 dBc against the -66 dBc
+       budget.
+     - The window bench samples each follower's DC transfer over the held range at a
+       full-scale sine and prints HD3, and the HD2 of the difference between the sides.
+     - ``window`` prints ``hd3_dbc`` and ``hd2_difference_dbc``, with a -66 dBc target at
+       every crossing in ``make crossed``.
+   * - K5
+     - medium
+     - Supply straps over the whole macro would cross B over the capacitor array and add
+       about 8 fF a unit.
+     - A ring around fesk_core and no supply metal over the array or the B trunks.
+     - Not built yet: the macro is not drawn.
+   * - K6
+     - low
+     - The plan gave MD as 3/0.42 um, where the schematic had W = 0.42 um and L = 3 um.
+     - Corrected in the plan. MD is now 1/1 um.
+     - Read in the schematic.
