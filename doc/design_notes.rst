@@ -952,6 +952,23 @@ five corners, then drew them. Figures at commit 6d53f4f (``signoff sim``, one ru
 ``stability`` gives 90.1 degrees at ss_cold and 101.1 at ff_hot, and ``noise`` at tt gives
 216.7 uVrms, up from 205.3 uVrms, because the larger M2 widens the loop's noise band.
 
+That state still failed once the trim DAC delivered its full current. The reworked DAC (Follower,
+trim DAC and bias) keeps its units out of triode, so at code 63 all 63 units reach X_p, M2 lost
+another 30 uA and X fell further. I2 of side p kept 94.1 mV at ff_hot at code 63 (``window``
+at ff_hot, after the merge). The code itself was the cause, because every unit steered to X_p
+was taken from M2. A unit that is off now dumps into its own follower's output (outn for the
+DAC of side p) instead of avdd, and side n carries a fixed 31-unit complement into outp beside
+its 32 units into X_n. Both M2s then carry I1 - I2 - 63 units at every code, and X no longer
+moves with the code. The window bench then gave 99.8 mV of window margin at ss_hot (57.5 mV
+before), and the shift ratio went from 0.57 to 0.53 to use that room for I2.
+
+With M2's current now about 250 uA at every code, ``settling`` failed again at ss_hot
+(2.41 mV) and ff_hot (2.97 mV). A larger CC helped the hot corners and hurt the cold ones, and
+a smaller RZ moved the balance back toward the cold corners. CC went from 40 to 46 um square
+with RZ at 6.5 um, the legs grew by a third, and CD went to 13.5 um square, again chosen from
+scratch runs at the five corners and then drawn. The held step now settles within 1.65 mV at
+every locked corner, which leaves little margin at ss_cold and ss_hot.
+
 Hold common mode
 ----------------
 
