@@ -8,7 +8,7 @@ set MSH_W 4;    set MSH_L 0.5;  set MSH_NF 1
 set MD_W 1;     set MD_L 1;     set MD_NF 1
 set RSA_W 0.35; set RSA_LEGS 14
 set RSH_W 0.35; set RSH_LEGS 16
-set SHIFT_LEG 85                ;# drawn leg of RSA and RSH
+set SHIFT_LEG 95                ;# drawn leg of RSA and RSH
 set RZ_W 2;     set RZ_L 6.5
 set CSH_W 10;   set CSH_L 10
 set CC_W 46;    set CC_L 46
@@ -993,7 +993,7 @@ foreach count [split_rows $I2_NF $I2_ROWS] {
 }
 
 # RSA and RSH are folds of one leg, so the ratio sees one shape. Magic extracts 14 and 16
-# folds of it as 1187.5 and 1357.8 um, and the schematic carries those lengths.
+# folds of it as 1327.5 and 1517.8 um, and the schematic carries those lengths.
 if {$RSA_W != $RSH_W} {error "RSA and RSH must share one leg"}
 if {$RSA_LEGS % 2 || $RSH_LEGS % 2} {error "an even fold count keeps both heads at the bottom"}
 set leg_l $SHIFT_LEG

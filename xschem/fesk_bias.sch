@@ -176,7 +176,7 @@ C {lab_pin.sym} 320 -270 0 0 {name=p33 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 -300 0 1 {name=p34 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 320 -330 0 0 {name=p35 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 320 -300 0 0 {name=p36 sig_type=std_logic lab=avdd}
-T {40 uA into the vbn diode, sized for wake-up slew of the I2 and DAC gates} 360 -320 0 0 0.2 0.2 {}
+T {40 uA into the vbn diode, sized for wake-up slew of the I2 gates} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MND
 W=16
 L=2
@@ -235,7 +235,7 @@ C {lab_pin.sym} 620 -330 0 0 {name=p47 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 620 -300 0 0 {name=p48 sig_type=std_logic lab=avdd}
 T {vbp diode, 6 units, drives the I1 gates} 660 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPC
-W=16
+W=13.2
 L=0.5
 nf=4
 mult=1
@@ -252,7 +252,7 @@ C {lab_pin.sym} 920 -270 0 0 {name=p49 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 880 -300 0 1 {name=p50 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 920 -330 0 0 {name=p51 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 920 -300 0 0 {name=p52 sig_type=std_logic lab=avdd}
-T {40 uA, as MPN, so vbnc slews as fast as vbn at wake-up} 960 -320 0 0 0.2 0.2 {}
+T {33 uA, close to MPN's 40 uA so vbnc slews about as fast as vbn at wake-up} 960 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNCD
 W=4.74
 L=2
@@ -271,7 +271,7 @@ C {lab_pin.sym} 920 270 0 0 {name=p53 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 880 300 0 1 {name=p54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 330 0 0 {name=p55 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 920 300 0 0 {name=p56 sig_type=std_logic lab=avss}
-T {DAC unit diode, 11 DAC units at 3.5 uA each for a 0.75 mV step at tt} 960 280 0 0 0.2 0.2 {}
+T {DAC unit diode, 11 DAC units at 3.1 uA each for a 0.75 mV step at tt, with the units' dumps in the follower outputs} 960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MRV
 W=40
 L=0.15

@@ -89,14 +89,14 @@ C {lab_pin.sym} 420 -300 0 0 {name=p16 sig_type=std_logic lab=avdd}
 T {shift bias 10 uA, one unit, because its noise lands on x} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RSH
 W=0.35
-L=1357.8
+L=1517.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=p17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 400 30 0 0 {name=p18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p19 sig_type=std_logic lab=avss}
-T {lower leg, 16 folds of RSA's leg, shift = 0.53 Vgs(MD). The legs total about 2.8 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
+T {lower leg, 16 folds of RSA's leg, shift = 0.53 Vgs(MD). The legs total about 3.2 Mohm, so g follows x with a lag of some 100 ns, which offsets the held output's slow tail} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSH model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=p21 sig_type=std_logic lab=x}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=p31 sig_type=std_logic lab=avss}
 T {near threshold, so h = x + Vgs(MD) leaves MSH 0.3 V of Vsd at 1.7 V and 85 C} 1060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RSA
 W=0.35
-L=1187.5
+L=1327.5
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -27,8 +27,10 @@ hold S3 shorts the two bottom plates, and B_p - B_n carries the sample with an i
 the crossed follower outputs restore. The next stage samples outp - outn late in hold.
 
 The follower's level shift is the Vgs of an NMOS diode divided by two matched poly resistors, so
-it follows the NMOS threshold and not the resistor corner, and an RC branch at X damps the held
-step before the next stage samples it.
+it follows the NMOS threshold and not the resistor corner. The diode runs near threshold, so the
+current source that feeds it keeps its headroom at 1.7 V, and an RC branch at X damps the held
+step before the next stage samples it. A trim DAC unit that is off flows into its follower's
+output rather than avdd, so the follower's own operating point does not move with the code.
 
 ## Results
 
