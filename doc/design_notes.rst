@@ -966,8 +966,17 @@ With M2's current now about 250 uA at every code, ``settling`` failed again at s
 (2.41 mV) and ff_hot (2.97 mV). A larger CC helped the hot corners and hurt the cold ones, and
 a smaller RZ moved the balance back toward the cold corners. CC went from 40 to 46 um square
 with RZ at 6.5 um, the legs grew by a third, and CD went to 13.5 um square, again chosen from
-scratch runs at the five corners and then drawn. The held step now settles within 1.65 mV at
-every locked corner, which leaves little margin at ss_cold and ss_hot.
+scratch runs at the five corners and then drawn. The held step then settled within 1.65 mV at
+ss_cold and ss_hot, the two corners with the least margin (``settling`` at 892e2b1).
+
+- **Trim step above 0.80 mV.** The first full run with the dumps (``make test`` in a fresh
+  clone at b9d7670) gave a trim step of 0.875 mV at tt against 0.70 to 0.80 mV. Our reading is that with M2's
+  current fixed, the loop no longer takes back part of each unit's step, as it did while M2
+  gave up the unit's current. The unit current came down from 3.5 to 3.1 uA (MPC from 16
+  to 13.2 um), which gave 0.7626 mV (``offset`` at tt). M2 then carried about 25 uA more, and
+  ``settling`` at ss_cold rose to 1.82 mV. Shift legs of 95 um instead of 85 um brought it back.
+
+Figures of the final core are in the README and the datasheet, from the CI run that they name.
 
 Hold common mode
 ----------------
