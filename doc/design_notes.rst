@@ -884,11 +884,15 @@ schematic leaves) MSH kept 72 mV of Vsd against a Vdsat of 200 mV at ss_hot and 
 of M1's window.
 
 The fix lowers H and keeps the ratio. MD is now 1/1 um, near threshold, and the legs divide
-its Vgs by 0.57 (RSA 12 folds and RSH 16 folds of one 63 um leg, 0.75 and 1.0 Mohm). M2 is
-12/0.5 um and CD is 12 x 12 um. At commit 6d53f4f, MSH keeps 473 mV of Vsd against 201 mV at
-ss_hot with 9.35 uA, and X sits at 0.383 V. At fs_85_1v7_low the figures are 473 mV against
-200 mV, 9.48 uA and 0.380 V. VCMI came down 35 mV (RV2 from 34 to 27.5 um), because the
-held window is narrowest at 85 C and 1.7 V and its top, set by I1, had the least room there.
+its Vgs by 0.53 (RSA 14 folds and RSH 16 folds of one 95 um leg, about 1.5 and 1.7 Mohm). M2 is
+12/0.5 um, and a trim DAC unit that is off flows into its follower's output, so M2's current
+does not move with the code. At commit 7af6937 (operating point in track at code 32, as
+above), MSH keeps 489 mV of Vsd against 201 mV at ss_hot with 9.37 uA, and X sits at 0.366 V.
+At fs_85_1v7_low the figures are 490 mV against 200 mV, 9.51 uA and 0.362 V. VCMI came down
+35 mV (RV2 from 34 to 27.5 um), because the held window is narrowest at 85 C and 1.7 V and its
+top, set by I1, had the least room there. The held core on the rerun of ``core_gain`` gives
+0.879 at tt, 0.887 at ss_cold and 0.869 at ff_hot, as before, because B's wiring and not the
+follower sets it (Drawn core).
 
 Three attempts failed on the way, each run with ``signoff sim`` on the extracted core:
 
@@ -913,7 +917,8 @@ Three attempts failed on the way, each run with ``signoff sim`` on the extracted
 
 With M2 at 12 um, a larger CD or CC helped ff_hot and hurt ss_hot. We chose the legs' total
 resistance (about 1.8 Mohm, six times the old ratio's legs) and CD from scratch runs at the
-five corners, then drew them. Figures at commit 6d53f4f (``signoff sim``, one run each):
+five corners, then drew them. Figures at commit 6d53f4f, an intermediate state with the
+old trim DAC and a 0.57 ratio (``signoff sim``, one run each):
 
 .. list-table::
    :header-rows: 1

@@ -35,66 +35,62 @@ output rather than avdd, so the follower's own operating point does not move wit
 ## Results
 
 The switches, sampling capacitors, plate switches and followers are drawn as one layout
-(fesk_core, 260.8 x 253.0 um, 65,971 um2), and every transistor row simulates its extraction
+(fesk_core, 260.8 x 300.7 um, 78,429 um2), and every transistor row simulates its extraction
 (capacitance only, fingers joined into nf devices). The bias, clock generator, trim DAC and
-comparator are still schematics. Every figure below comes from `make test` at commit af4f925
-in a fresh clone (2026-12-20). The worst value over the row's corners and mismatch samples is
-given with the place where it occurred. signoff labels every row of `signoff/fesk.toml` "on the
-schematic", because the blocks outside the core are schematics. The datasheet
-(`doc/datasheet.rst`) gives every row at every corner and crossing.
+comparator are still schematics. Every figure below comes from `.ci/run` at commit 7af6937 in a
+fresh clone with an empty HOME (2026-12-21). The worst value over the row's corners and mismatch
+samples is given with the place where it occurred. signoff labels every row of
+`signoff/fesk.toml` "on the schematic", because the blocks outside the core are schematics. The
+datasheet (`doc/datasheet.rst`) gives every row at every corner and crossing.
 
 | row | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
-| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 67.76 dB | tt | extracted core |
-| function (SINAD, every corner) | >= 50 dB | 57.82 dB | ss_hot | extracted core |
-| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 59.78 dBc | ss_hot | extracted core |
-| sfdr_mismatch (8 samples) | >= 54 dBc | 58.29 dBc | ss_hot, sample 3 | extracted core |
-| sfdr_stretch | >= 60 dBc at tt | 67.78 dBc | tt | extracted core |
-| settling (4.5 ns into hold) | <= 1.75 mV | 1.32 mV | fs_cold | extracted core |
-| offset_trimmed (8 samples a corner) | <= 2 mV | 0.97 mV | ss_cold, sample 4 | extracted core with the logic |
-| offset_untrimmed (reported) | <= 9 mV budget | 1.61 mV | ss_cold, sample 4 | extracted core |
-| trim_step | 0.70 to 0.80 mV | 0.726 mV | tt | extracted core |
+| function_tt (SINAD, 9.375 MHz, -1 dBFS) | >= 50 dB | 73.35 dB | tt | extracted core |
+| function (SINAD, every corner) | >= 50 dB | 64.71 dB | ss_hot | extracted core |
+| sfdr (47.66 MHz, -1 dBFS) | >= 54 dBc | 68.59 dBc | ss_hot | extracted core |
+| sfdr_mismatch (8 samples) | >= 54 dBc | 64.21 dBc | ss_hot, sample 8 | extracted core |
+| sfdr_stretch | >= 60 dBc at tt | 74.81 dBc | tt | extracted core |
+| settling (4.5 ns into hold) | <= 1.75 mV | 1.713 mV | ss_cold | extracted core |
+| offset_trimmed (8 samples a corner) | <= 2 mV | 0.6388 mV | ff_hot, sample 4 | extracted core with the logic |
+| offset_untrimmed (reported) | <= 9 mV budget | 1.645 mV | ss_cold, sample 4 | extracted core |
+| trim_step | 0.70 to 0.80 mV | 0.7625 mV | tt | extracted core |
 | wakeup | <= 1.0 us | 0.709 us | every corner | extracted core with the logic |
-| power | <= 9 mW | 4.15 mW | tt | extracted core |
-| pd_current | <= 10 uA | 6.88 uA | ff_hot | extracted core |
-| noise (estimate: .noise plus kT/C) | <= 250 uVrms | 209.3 uVrms | tt | extracted core |
-| stability (held state) | >= 45 deg | 92.3 deg | ff_hot | extracted core |
-| stability_held_common_mode | >= 45 deg | 92.3 deg | ff_hot | extracted core |
-| stress | <= 1.95 V | 1.940 V | ff_hot | extracted core |
-| model_sfdr (model 68.22 dBc, transistors 67.78 dBc) | <= 3 dB | 0.44 dB | tt | model fitted on the extracted core |
-| model_sinad (Ns = 1024, Np = 487) | >= 50 dB | 66.32 dB | tt | model fitted on the extracted core |
-| cal_bench (24 cases) | 0 failures | 0 | | fesk_cal and the model in Icarus |
-| cal_reset | 0 unknown outputs | 0 | | fesk_cal in Icarus |
-| cal_setup_slack | >= 0 ns | 0.274 ns | slow Liberty corner | routed fesk_cal |
-| cal_hold_slack | >= 0 ns | 0.234 ns | fast Liberty corner | routed fesk_cal |
-| cal_route | 0 violations | 0 | | routed fesk_cal |
-| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.870, missed | ff_hot | extracted core alone |
+| power | <= 9 mW | 4.009 mW | tt | extracted core |
+| pd_current | <= 10 uA | 6.897 uA | ff_hot | extracted core |
+| noise (estimate: .noise plus kT/C through the held gain) | <= 250 uVrms | 219.5 uVrms | tt | extracted core |
+| stability (held state) | >= 45 deg | 94.2 deg | ff_hot | extracted core |
+| stability_held_common_mode | >= 45 deg | 94.2 deg | ff_hot | extracted core |
+| stress | <= 1.95 V | 1.938 V | ff_hot | extracted core |
+| forward_bias (largest junction forward bias) | <= 0.2 V | 0.1696 V | ss_cold | extracted core |
+| window_margin (follower's DC window in hold) | >= 50 mV | 110.6 mV | ss_hot | extracted core |
+| source_margin (I1, I2, MSH) | >= 100 mV | 137.7 mV | ff_hot | extracted core |
+| model_sfdr (model 72.63 dBc, transistors 74.81 dBc) | <= 3 dB | 2.182 dB | tt | model fitted on the extracted core |
+| model_sinad (Ns = 1024, Np = 487) | >= 50 dB | 68.49 dB | tt | model fitted on the extracted core |
+| cal_bench (24 cases) | 0 failures | 0 |  | fesk_cal and the model in Icarus |
+| cal_reset | 0 unknown outputs | 0 |  | fesk_cal in Icarus |
+| cal_setup_slack | >= 0 ns | 0.2744 ns | slow Liberty corner | routed fesk_cal |
+| cal_hold_slack | >= 0 ns | 0.2338 ns | fast Liberty corner | routed fesk_cal |
+| cal_route | 0 violations | 0 |  | routed fesk_cal |
+| core_gain (`signoff/fesk_core.toml`) | 0.90 to 1.0 | 0.869, missed | ff_hot | extracted core alone |
 | DRC (KLayout deck and Magic's full rules), LVS | 0 errors, match | 0, match | fesk_core | layout |
 
 `signoff run signoff/fesk.toml` ended SIGNOFF PASS, with its three planted faults caught:
-bias_divider_gate by pd_current, keep_unswapped (search B forgets the swap) by cal_bench with
-100 failures, and vcmi_replica (a narrow device in the VCMI replica) by model_sinad at 45.87 dB.
-`signoff run signoff/fesk_core.toml` ended SIGNOFF OPEN, because core_gain stays below 0.90
-after three attempts (design notes, Drawn core), with its planted fault b_via caught by LVS.
-Every item that is not met stands in `signoff/pending` with its best figure.
+bias_divider_gate by pd_current at 61.16 uA, keep_unswapped (search B forgets the swap) by
+cal_bench with 100 failures, and vcmi_replica (a narrow device in the VCMI replica) by
+model_sinad at 47.01 dB. `signoff run signoff/fesk_core.toml` ended SIGNOFF OPEN, because
+core_gain stays below 0.90 (0.879 at tt, 0.887 at ss_cold, 0.869 at ff_hot) after three
+attempts (design notes, Drawn core), with its planted fault b_via caught by LVS. Every item
+that is not met stands in `signoff/pending` with its best figure.
 
-`make crossed` at commit b8ed426 ran the blocks' benches at the 32 crossed corners
-(`doc/crossed_corners.rst`). The core's GDS is the same at af4f925 (KLayout XOR), and the
-schematics have not changed since. SFDR is at least 54.68 dBc and SINAD at least 54.03 dB (both
-at fs_85_1v7_low), and the trimmed offset meets 2 mV at every crossing. Settling misses at 14
-crossings, and one of four fixed-seed mismatch samples at fs_85_1v7_low gives 53.80 dBc against
-54 dBc. `make review` at commit 4e5995b ran the design review's remaining runs
-(`doc/review_runs.rst`): the trim transfer at every corner, calibration against a forced
-+9.7 mV offset (code 46, the best of the 64-code sweep, and the step in park within 0.1 % of
-the step in hold), B's common mode in hold, and SFDR at ss_cold with VCMI moved 30 mV each way
-(68.2 and 66.7 dBc).
+CRossedPLACEHOLDER
 
-`make test` took 1687 s of wall time on 8 cores, and its benches took 10,056 s in all,
-planted faults included (offset 4,785 s over 41 runs, sfdr 2,533 s over 13, wakeup 704 s,
-stress 413 s, cal_flow 403 s, function 351 s, model 266 s and the model's fault 261 s). Each
-bench's time is the wall time of its runs, 8 at a time. Alone on the idle machine,
-`signoff sim signoff/fesk.toml function --corner tt` took 82 s of CPU for 0.44 us at 9737b56,
-before KLU. `make test` prints the time of every bench.
+`.ci/run` took 2131 s of wall time on 8 cores, and `make test` printed 13,193.5 s of bench
+time in all, planted faults included (offset 5,573 s over 41 runs, sfdr 3,654 s over 13,
+wakeup 932 s, stress 676 s, function 565 s, cal_flow 478 s, model 420 s and the model's fault
+274 s). Each bench's time is the wall time of its runs. That run shared the machine with
+`make crossed` and a `make review` sweep at lower priority, so the wall times overstate the
+CPU time. The same figure without that load was not measured, and it stays in
+`signoff/pending` against the 12,000 s budget. `make test` prints the time of every bench.
 
 ## Use
 
