@@ -133,39 +133,40 @@ of ``make review`` at 233fc50, whose circuit is that of 7af6937).
      - smallest step
      - largest step
    * - tt
-     - 27.09 mV
-     - 18.65 mV
-     - 0.726 mV
-     - 0.361 mV
-     - 0.972 mV
+     - 25.64 mV
+     - 22.41 mV
+     - 0.763 mV
+     - 0.693 mV
+     - 0.848 mV
    * - ss_cold
-     - 22.13 mV
-     - 15.89 mV
-     - 0.604 mV
-     - 0.304 mV
-     - 0.795 mV
+     - 22.08 mV
+     - 19.32 mV
+     - 0.657 mV
+     - 0.597 mV
+     - 0.730 mV
    * - fs_cold
-     - 24.30 mV
-     - 17.95 mV
-     - 0.671 mV
-     - 0.384 mV
-     - 0.861 mV
+     - 24.51 mV
+     - 21.42 mV
+     - 0.729 mV
+     - 0.661 mV
+     - 0.810 mV
    * - ss_hot
-     - 23.09 mV
-     - 16.96 mV
-     - 0.636 mV
-     - 0.296 mV
-     - 0.758 mV
+     - 27.66 mV
+     - 24.25 mV
+     - 0.824 mV
+     - 0.750 mV
+     - 0.913 mV
    * - ff_hot
-     - 31.44 mV
-     - 20.82 mV
-     - 0.829 mV
-     - 0.409 mV
-     - 1.144 mV
+     - 29.74 mV
+     - 26.01 mV
+     - 0.885 mV
+     - 0.804 mV
+     - 0.984 mV
 
 The smaller side, V(32) - V(63), sets how much positive offset can be corrected. At ss_cold it
-is 15.89 mV, against the 16 mV that the budget of 9 mV untrimmed offset and 7 mV comparator
-offset (3 sigma each) would need. The offsets measured on the circuit are far smaller.
+is 19.32 mV, against the 16 mV that the budget of 9 mV untrimmed offset and 7 mV comparator
+offset (3 sigma each) would need. The step runs from 0.657 mV at ss_cold to 0.885 mV at
+ff_hot, and the specification sets it at tt only.
 
 .. figure:: figures/trim_transfer.png
 
