@@ -193,8 +193,7 @@ measured in the same run (0.884 at tt), which gives 81.6 uVrms of the 219.5 uVrm
 
 The figures at the 32 crossed corners (every skewed MOS corner at both temperature ends and
 both supply ends, against low and high resistors and capacitors) follow. They come from
-``make crossed`` at b8ed426. The schematics have not changed since, and a KLayout XOR of the
-core's GDS from that commit and from af4f925 found no difference.
+``make crossed`` at 7af6937, the circuit of the rows above.
 
 .. include:: crossed_corners.rst
    :start-line: 3
@@ -295,12 +294,15 @@ Open items
 The rows and targets below are not met. Each stands in the project's pending list with its best
 figure.
 
-- The core alone holds 0.878 of the input at tt and 0.870 at ff_hot against the 0.90 of its
+- The core alone holds 0.879 of the input at tt and 0.869 at ff_hot against the 0.90 of its
   own row. About 60 fF of wiring on each B divides the held charge, and three layout attempts
   did not bring it below the 30 fF that 0.90 allows. The full-front-end rows are met with it.
-- At 14 of the 32 crossed corners the held output is more than 1.75 mV from its final value
-  4.5 ns into hold, 3.09 mV at worst (ff_85_1v9_high).
-- At fs_85_1v7_low, SFDR is 54.68 dBc against the 56 dBc target of the crossings, and one of
-  four mismatch samples there gives 53.80 dBc against the 54 dBc limit.
-- Stress reaches 1.9495 V against the 1.90 V target, and the power-down current 9.57 uA at
-  fs_85_1v9_low against the 5 uA target. Both meet their limits.
+- At 6 of the 32 crossed corners the held output is more than 1.75 mV from its final value
+  4.5 ns into hold, 3.55 mV at worst (fs_85_1v7_low).
+- The follower's HD3 over the held range is -62.7 dBc at fs_85_1v7_high and -64.9 dBc at
+  ss_85_1v7_high against the -66 dBc target, and the largest forward bias is 0.204 V at
+  sf_m20_1v7_low against 0.2 V. Both are crossings.
+- Stress sits 32 to 52 mV above AVDD against the 20 mV target, and the power-down current is
+  9.57 uA at fs_85_1v9_low against the 5 uA target. Both meet their limits.
+- The bench time that ``make test`` printed in the CI run at 7af6937 is 13,194 s against the
+  12,000 s budget, measured while other simulations shared the machine.

@@ -82,7 +82,17 @@ core_gain stays below 0.90 (0.879 at tt, 0.887 at ss_cold, 0.869 at ff_hot) afte
 attempts (design notes, Drawn core), with its planted fault b_via caught by LVS. Every item
 that is not met stands in `signoff/pending` with its best figure.
 
-CRossedPLACEHOLDER
+`make crossed` at commit 7af6937 ran the blocks' benches at the 32 crossed corners
+(`doc/crossed_corners.rst`). SFDR is at least 61.44 dBc and SINAD at least 60.31 dB (both at
+fs_85_1v7_low), so the 56 dBc target of the crossings holds everywhere, and eight fixed-seed
+mismatch samples there give 60.91 to 62.34 dBc. The window margin is at least 61.9 mV, the
+source margin 109.3 mV and the trim DAC's margin 210.4 mV. Settling misses 1.75 mV at 6
+crossings (3.55 mV at worst, fs_85_1v7_low), the follower's HD3 misses -66 dBc at 2, the
+forward bias reaches 0.204 V at sf_m20_1v7_low, and stress sits 32 to 52 mV above AVDD against
+the 20 mV target, with its 1.95 V limit met (1.9402 V at worst). Noise at ff_85_1v9_low is
+248.2 uVrms. `make review` at commit 4e5995b ran the design review's remaining runs on the
+earlier follower (`doc/review_runs.rst`). Of those, only the 64-code trim sweep was rerun on
+this circuit (at 233fc50, for the datasheet).
 
 `.ci/run` took 2131 s of wall time on 8 cores, and `make test` printed 13,193.5 s of bench
 time in all, planted faults included (offset 5,573 s over 41 runs, sfdr 3,654 s over 13,
