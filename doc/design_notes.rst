@@ -986,7 +986,7 @@ Figures of the final core are in the README and the datasheet, from the CI run t
 ``make crossed`` at 7af6937 gave SFDR of at least 61.44 dBc (fs_85_1v7_low, 54.68 dBc at
 b8ed426), eight mismatch samples there of 60.91 to 62.34 dBc (53.80 to 55.04 dBc for four
 samples before), and settling above 1.75 mV at 6 crossings instead of 14. The misses left are
-the hot, low-resistance crossings at 1.7 V, where the held loop is slowest, and they stay in
+mostly the hot crossings at low resistance, and they stay in
 the pending list.
 
 Hold common mode
