@@ -57,9 +57,10 @@ def read_waveforms(path, min_rows=100):
         raise RecordError(f"{path}: {table.shape} values for {len(names)} columns")
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: a waveform value is not finite")
-    waves = {}
-    for index, name in enumerate(names[1:], start=1):
-        name = name.lower()
-        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        waves[name] = table[:, index]
-    return table[:, 0], waves
+    return table[:, 0], {wave_name(name): table[:, index] for index, name in enumerate(names[1:], start=1)}
+
+
+def wave_name(name):
+    """A vector's name as read_waveforms keys it: lowered, without ngspice's v( ) around it."""
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name

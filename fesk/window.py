@@ -1,10 +1,10 @@
 import dataclasses
 import math
-from pathlib import Path
 
 import numpy as np
 
 from .spectrum import RecordError
+from .waveform import read_waveforms, wave_name
 
 SINE_POINTS = 64
 # Below this the DFT shows only rounding, so a spur that cancels exactly reads as the floor
@@ -26,33 +26,12 @@ class Window:
 
 # READING
 def read_table(path, names):
-    """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames.
-
-    Returns the scale (the first column) and each named vector.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise WindowError(f"{path}: no such table")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WindowError(f"{path}: expected a header and at least 2 rows")
-    header = lines[0].split()
-    missing = [name for name in names if name.lower() not in [word.lower() for word in header[1:]]]
+    """The scale (the first column) and each named vector of an ngspice wrdata table with a header row."""
+    scale, waves = read_waveforms(path, min_rows=2)
+    missing = [name for name in names if wave_name(name) not in waves]
     if missing:
         raise WindowError(f"{path}: no column for " + ", ".join(missing[:3]))
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(header) or not all(map(math.isfinite, row)):
-            raise WindowError(f"{path}, line {number}: expected {len(header)} finite numbers, "
-                              f"read {line.strip()[:80]!r}")
-        rows.append(row)
-    table = np.array(rows)
-    columns = {word.lower(): index for index, word in enumerate(header)}
-    return table[:, 0], {name: table[:, columns[name.lower()]] for name in names}
+    return scale, {name: waves[wave_name(name)] for name in names}
 
 
 def _series(b, *curves):

@@ -191,12 +191,12 @@ def test_read_table_by_name(tmp_path):
 
 
 @pytest.mark.parametrize("body, message", [
-    (None, "no such table"),
-    (" time v(outn)\n 0 0.7\n", "at least 2 rows"),
+    (None, "wrote no waveforms"),
+    (" time v(outn)\n 0 0.7\n", "values for 2 columns"),
     (" time v(outp)\n 0 0.7\n 1 0.8\n", "no column for v\\(outn\\)"),
-    (" time v(outn)\n 0 0.7\n 1\n", "line 3: expected 2 finite numbers"),
-    (" time v(outn)\n 0 0.7\n 1 nan\n", "line 3: expected 2 finite numbers"),
-    (" time v(outn)\n 0 0.7\n 1 x\n", "line 3: expected 2 finite numbers"),
+    (" time v(outn)\n 0 0.7\n 1\n", "cannot read the waveforms"),
+    (" time v(outn)\n 0 0.7\n 1 nan\n", "not finite"),
+    (" time v(outn)\n 0 0.7\n 1 x\n", "cannot read the waveforms"),
 ])
 def test_read_table_faults_fail(tmp_path, body, message):
     path = tmp_path / "window.txt"
