@@ -60,7 +60,8 @@ Pins
    * - pd
      - in
      - power-down, active high and asynchronous. It gates ibias, clamps every bias gate and
-       stops the clock at its first gate, and it resets fesk_cal
+       stops the clock at its first gate, and it resets fesk_cal. fesk_cal has no other
+       reset, so pd must be high while the supplies come up
    * - ibias
      - in
      - 10 uA sunk from the chip's bias, gated in power-down
@@ -79,7 +80,8 @@ parks the track-and-hold (S1 stays open and S3 closed, so the input is shut out)
 successive-approximation searches of the trim code. Each trial code is followed by a cycle with
 S2 closed, which re-references B, and a cycle with S2 open before the comparator fires as clk
 falls. The second search swaps the comparator's inputs and inverts its decisions. The final
-code is (code_a + code_b + 1) / 2, which cancels the comparator's offset. Counted in cycles of
+code is (code_a + code_b + 1) / 2, which cancels the comparator's offset. After power-up, the
+front end is used only after a pd release, which starts the calibration. Counted in cycles of
 clk from the first rising edge after pd falls:
 
 .. list-table::

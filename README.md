@@ -136,7 +136,7 @@ signoff run and of `make review`.
 | inp, inn | in | 0.9 Vpp differential full scale around 0.9 V, from a 100 ohm differential source |
 | outp, outn | out | held output, 1 pF load each |
 | clk | in | 100 MHz sample clock, track while high |
-| pd | in | power-down, active high, asynchronous |
+| pd | in | power-down, active high, asynchronous; it resets fesk_cal. fesk_cal has no other reset, so pd must be high while the supplies come up |
 | ibias | in | 10 uA sunk by the bench, gated in power-down |
 | ready, sat | out | calibration done, and a search ended at code 0 or 63 |
 
